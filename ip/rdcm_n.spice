@@ -51,8 +51,4 @@ XCC vg VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; dominant pole at vg, 60 deg 
 * more than the kick, since vg must also rise when XCO takes over from XCD, whose drain is at VDDA.
 XKO dn vg dn VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sized at tt; like the kick, its charge grows with vg
 
-* ESTIMATED WIRE LOADS
-Cw_md md VSS 3f
-Cw_vg vg VSS 3f
-Cw_mg mg VSS 2f
 .ends rdcm_n

@@ -70,8 +70,4 @@ XXN1 xr ref_b xs1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 
 XXN2 xs1 xfer_b xs2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XXN3 xs2 up_b XNODE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-Cw_md md VSS 3f
-Cw_vg vg VSS 3f
-Cw_mg mg VSS 2f
 .ends rdcm_p

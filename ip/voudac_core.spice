@@ -10,7 +10,4 @@ xn VDDA VSS xnode CAP xfer xfer_b cal_n cal_n_b dn dn_b rdcm_n
 xtg VDDA VSS VIN CAP samp samp_b samp_tg
 xcdac CAP VSS dac_cap
 
-* ESTIMATED WIRE LOADS
-Cw_xnode xnode VSS 5f
-Cw_cap CAP VSS 5f
 .ends voudac_core
