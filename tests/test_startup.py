@@ -27,7 +27,7 @@ def with_pulses(path, decisions, s_p, s_n, start=0.80, kicks=()):
 
 
 def make(tmp_path, decisions, s_p, s_n, kicks=()):
-    path = build(tmp_path / "startup_1.dat", [(decisions, 0, 0.0)], step=1e-9)
+    path = build(tmp_path / "startup_1.dat", [(decisions, 0, [0.0] * 8)], step=1e-9)
     return with_pulses(path, decisions, s_p, s_n, kicks=kicks)
 
 
@@ -80,7 +80,7 @@ def test_one_direction_only_fails(tmp_path):
 
 def test_worst_of_runs_and_missing_input(tmp_path, capsys):
     make(tmp_path, DECISIONS, 1.25e-3, 1.25e-3)
-    second = build(tmp_path / "startup_2.dat", [(DECISIONS, 0, 0.0)], step=1e-9)
+    second = build(tmp_path / "startup_2.dat", [(DECISIONS, 0, [0.0] * 8)], step=1e-9)
     with_pulses(second, DECISIONS, 1.25e-3, 1.30e-3)
     assert startup.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
