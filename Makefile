@@ -3,16 +3,36 @@ VDD ?=
 TEMP ?=
 VIN ?=
 JOBS ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-PYTHON ?= python3
-RUN = PYTHONPATH=python $(PYTHON) -m voudac.run
-CONDITIONS = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+# make hands command-line variables to every recipe's environment, where TEMP would become
+# the temporary folder of iverilog and Python
+unexport CORNER VDD TEMP VIN
+
+# Python packages live in build/venv, which every target that runs Python makes first.
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONDITIONS = conditions/voudac.toml
+AT = $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+SIM = signoff sim $(CONDITIONS) --corner $(CORNER) $(AT)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv
+LAYOUT = layout/draw.tcl layout/rdcm_p.tcl layout/rdcm_n.tcl layout/samp_tg.tcl layout/dac_cap.tcl layout/core.tcl
 
-.PHONY: all rtl tran pulse iout comp loop startup conv skew test pytest signoff clean
+.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings test pytest signoff clean
 
-all: rtl
+all: rtl layout
+
+# SET-UP
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 # LOGIC
 rtl: build/rtl/voudac_seq.vvp
@@ -21,41 +41,45 @@ build/rtl/voudac_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s voudac_cosim -o $@ $(RTL)
 
+# LAYOUT OF THE CORE
+layout: build/layout/voudac_core.gds
+
+build/layout/voudac_core.gds: $(LAYOUT)
+	rm -rf build/layout
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s $@
+
+pex: layout
+	signoff extract signoff/core.toml voudac_core
+	signoff run signoff/core.toml --only drc,lvs,pex
+
 # WHOLE CONVERTER
-tran: rtl
-	$(RUN) tran $(CONDITIONS) $(if $(VIN),--param vin=$(VIN)) --require vin \
-		--name tran-$(CORNER) --post 'PYTHONPATH=python $(PYTHON) -m voudac.conv --single "$$SIGNOFF_DIR"'
+tran: rtl venv
+	$(if $(VIN),,$(error VIN must be given, for example make tran VIN=0.852))
+	$(SIM) tran --at vin=$(VIN) --out build/run/tran-$(CORNER)
 
-conv: rtl
-	$(RUN) conv $(CONDITIONS) --post 'PYTHONPATH=python $(PYTHON) -m voudac.conv "$$SIGNOFF_DIR"'
-
-# five ngspice runs side by side, one for each start-up case
-startup: rtl
-	PYTHONPATH=python $(PYTHON) -m voudac.startup_bench $(CONDITIONS)
+conv startup: rtl layout venv
+	$(SIM) $@ --out build/run/$@-$(CORNER)
 
 # BLOCK BENCHES
-pulse:
-	$(RUN) pulse $(CONDITIONS) --post 'PYTHONPATH=python $(PYTHON) -m voudac.pulse "$$SIGNOFF_DIR/run.log"'
+pulse iout: layout venv
+	$(SIM) $@ --out build/run/$@-$(CORNER)
 
-iout comp loop:
-	$(RUN) $@ $(CONDITIONS)
+comp loop: venv
+	$(SIM) $@ --out build/run/$@-$(CORNER)
 
-# The pulse bench again with each control path 300 ps late, then 300 ps early, in turn;
-# results go to build/run/skew-*.
+# The pulse bench with each control path 300 ps late, then 300 ps early, in turn.
 SKEW_PATHS = ref cal_p xfer cal_n up dn samp
-skew:
-	$(MAKE) pulse CORNER=$(CORNER)
-	for path in $(SKEW_PATHS); do for shift in late early; do \
-		delay=$$( [ $$shift = late ] && echo 3e-10 || echo -3e-10 ); \
-		$(RUN) pulse $(CONDITIONS) --param dly_$$path=$$delay --name skew-$$path-$$shift-$(CORNER) \
-			--post 'PYTHONPATH=python $(PYTHON) -m voudac.pulse "$$SIGNOFF_DIR/run.log"' || exit 1; \
-	done; done
+skew: layout venv
+	for path in $(SKEW_PATHS); do \
+		$(SIM) pulse --at dly_$$path=3e-10,-3e-10 --out build/run/skew-$$path-$(CORNER) || exit 1; \
+	done
 
 # TESTS
-pytest:
-	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+pytest: venv
+	PYTHONPATH=python python -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout venv
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config -j $(JOBS) || status=1; \

@@ -79,8 +79,7 @@ Vout vset cap 0
 
 .control
 set num_threads=1
-save v(iref) v(cap) v(xc.xnode) v(xh) i(vout) v(vdda) v(xc.xp.md)
-+ @m.xc.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xc.xp.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(iref) v(cap) v(xc.xnode) v(xh) i(vout)
 tran 0.2n $&tend 0 2n
 
 * plateau averages over the last 150 ns of each, P then N
@@ -104,13 +103,6 @@ meas tran vxnode find v(xh) at=$&tmp
 let t1 = tcyc - 20*tclk
 meas tran viref_min min v(iref) from=$&t1 to=$&tmn
 
-* diode path in CAL_P: memory and IREF cascode, V_SD less V_DSAT
-let satm = v(vdda) - v(xc.xp.md) - @m.xc.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let satc = v(xc.xp.md) - v(iref) - @m.xc.xp.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let t1 = tcyc + 36*tclk
-meas tran satm_cal find satm at=$&t1
-meas tran satc_cal find satc at=$&t1
-
 let fail = 0
 if p085a < 0.3u or n085a < 0.3u
   echo "error: a mirror gives no current"
@@ -132,17 +124,12 @@ let pdev = vecmax(abs(plev - pref))/pref*100
 let ndev = vecmax(abs(nlev - nref))/nref*100
 let pxdev = abs(pvx/pref - 1)*100
 let nxdev = abs(nvx/nref - 1)*100
-let satmin = satm_cal*1000
-if satc_cal < satm_cal
-  let satmin = satc_cal*1000
-end
 print pref nref
 echo "p_dev_pct = $&pdev"
 echo "n_dev_pct = $&ndev"
 echo "p_xfer_dev_pct = $&pxdev"
 echo "n_xfer_dev_pct = $&nxdev"
 echo "viref_min = $&viref_min"
-echo "iref_sat_mv = $&satmin"
 echo "vxnode_cal = $&vxnode"
 .endc
 .end

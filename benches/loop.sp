@@ -91,6 +91,14 @@ alter vcal_p dc=$&vh
 alter vcal_pb dc=0
 op
 set mgp_cal = "$&v(xp.mg)"
+* diode path in CAL_P, V_SD less V_DSAT of the memory and of the IREF cascode
+let sat_m = (vh - v(xp.md) - @m.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+let sat_c = (v(xp.md) - v(iref) - @m.xp.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+let sat_diode = sat_m
+if sat_c < sat_m
+  let sat_diode = sat_c
+end
+echo "iref_sat_mv = $&sat_diode"
 set iref_cal = "$&v(iref)"
 alter vmgp dc=$mgp_cal
 alter rmgp 1e9

@@ -64,7 +64,25 @@ Vdn dn_l 0 pwl(0 0
 + {c2+482*tclk+dly_dn} 0 {c2+482*tclk+dly_dn+tedge} {vddd} {c2+498*tclk+dly_dn} {vddd} {c2+498*tclk+dly_dn+tedge} 0
 + {c2+562*tclk+dly_dn} 0 {c2+562*tclk+dly_dn+tedge} {vddd} {c2+594*tclk+dly_dn} {vddd} {c2+594*tclk+dly_dn+tedge} 0
 + {c2+642*tclk+dly_dn} 0 {c2+642*tclk+dly_dn+tedge} {vddd} {c2+706*tclk+dly_dn} {vddd} {c2+706*tclk+dly_dn+tedge} 0)
-Vlow low 0 0
+* comparator clock as in a conversion: clocks 72 to 79 of cycles 1 to 8, so each step holds
+* what a decision leaves on CAP
+Vclkc clkc_l 0 pwl(0 0
++ {c1+152*tclk} 0 {c1+152*tclk+tedge} {vddd} {c1+160*tclk} {vddd} {c1+160*tclk+tedge} 0
++ {c1+232*tclk} 0 {c1+232*tclk+tedge} {vddd} {c1+240*tclk} {vddd} {c1+240*tclk+tedge} 0
++ {c1+312*tclk} 0 {c1+312*tclk+tedge} {vddd} {c1+320*tclk} {vddd} {c1+320*tclk+tedge} 0
++ {c1+392*tclk} 0 {c1+392*tclk+tedge} {vddd} {c1+400*tclk} {vddd} {c1+400*tclk+tedge} 0
++ {c1+472*tclk} 0 {c1+472*tclk+tedge} {vddd} {c1+480*tclk} {vddd} {c1+480*tclk+tedge} 0
++ {c1+552*tclk} 0 {c1+552*tclk+tedge} {vddd} {c1+560*tclk} {vddd} {c1+560*tclk+tedge} 0
++ {c1+632*tclk} 0 {c1+632*tclk+tedge} {vddd} {c1+640*tclk} {vddd} {c1+640*tclk+tedge} 0
++ {c1+712*tclk} 0 {c1+712*tclk+tedge} {vddd} {c1+720*tclk} {vddd} {c1+720*tclk+tedge} 0
++ {c2+152*tclk} 0 {c2+152*tclk+tedge} {vddd} {c2+160*tclk} {vddd} {c2+160*tclk+tedge} 0
++ {c2+232*tclk} 0 {c2+232*tclk+tedge} {vddd} {c2+240*tclk} {vddd} {c2+240*tclk+tedge} 0
++ {c2+312*tclk} 0 {c2+312*tclk+tedge} {vddd} {c2+320*tclk} {vddd} {c2+320*tclk+tedge} 0
++ {c2+392*tclk} 0 {c2+392*tclk+tedge} {vddd} {c2+400*tclk} {vddd} {c2+400*tclk+tedge} 0
++ {c2+472*tclk} 0 {c2+472*tclk+tedge} {vddd} {c2+480*tclk} {vddd} {c2+480*tclk+tedge} 0
++ {c2+552*tclk} 0 {c2+552*tclk+tedge} {vddd} {c2+560*tclk} {vddd} {c2+560*tclk+tedge} 0
++ {c2+632*tclk} 0 {c2+632*tclk+tedge} {vddd} {c2+640*tclk} {vddd} {c2+640*tclk+tedge} 0
++ {c2+712*tclk} 0 {c2+712*tclk+tedge} {vddd} {c2+720*tclk} {vddd} {c2+720*tclk+tedge} 0)
 Rsamp samp_l samp 100
 Rref ref_l ref 100
 Rcalp cal_p_l cal_p 100
@@ -72,9 +90,9 @@ Rxfer xfer_l xfer 100
 Rcaln cal_n_l cal_n 100
 Rup up_l up 100
 Rdn dn_l dn 100
-Rclkc low clkc 100
+Rclkc clkc_l clkc 100
 
-* ANALOG BLOCK, COMPARATOR CLOCK HELD LOW
+* ANALOG BLOCK
 Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp voudac_analog
 
 * memory gates start at the rails, so the power-on calibration must bring them up

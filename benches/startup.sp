@@ -12,8 +12,8 @@ Vdda vdda 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Vddd vddd 0 pwl(0 {vddd*(1-ramp)} 1u {vddd})
 
 * STIMULUS
-* RST_N rises at 1.505 us, so the power-on cycle 0 starts at 1.515625 us and its CAL_N runs
-* from 4.0 us to 6.47 us. With reset_again, RST_N is low from 5.005 us to 5.105 us, the second
+* RST_N rises at 1.505 us, so the power-on cycle 0 starts at 1.515625 us and its long CAL_N runs
+* from 2.77 us to 5.23 us. With reset_again, RST_N is low from 5.005 us to 5.105 us, the second
 * power-on cycle 0 starts at 5.109375 us and the first valid conversion ends at 21.36 us.
 Vrst rst_src 0 pwl(0 0 1.505u 0 1.5052u {vddd} 5.005u {vddd} 5.0052u {vddd*(1-reset_again)}
 + 5.105u {vddd*(1-reset_again)} 5.1052u {vddd})

@@ -17,6 +17,7 @@ Xrop OUTP clkc VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.
 Xron OUTN clkc VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xrxp xp clkc VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; resets the input drains too, so no decision leaves charge for the next
 Xrxn xn clkc VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrt tail clkc VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; tail to VDDA too, so every decision starts from one state whatever the idle time before it
 
 * INTEGRATION CAPACITORS
 Xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, sets the integration time and so the noise bandwidth

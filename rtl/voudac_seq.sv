@@ -56,15 +56,17 @@ module voudac_seq (
 
   logic samp_d, ref_d, cal_p_d, xfer_d, cal_n_d, pulse_d, clkc_d;
 
-  // The power-on cycle 0 gives P 78 clocks (1.2 us) and N 160 clocks (2.5 us), with 79
-  // clocks between them for P's regulation to settle after its hold switch opens.
+  // The power-on cycle 0 gives P 76 clocks (1.2 us) and N 158 clocks (2.5 us) from wherever
+  // their gates start, then ends with the pattern of a normal cycle 0. Each mirror's last copy
+  // before the first conversion then starts from a parked pin and a nearly settled gate, as in
+  // every later cycle 0, so the first conversion has the gain of every other.
   always_comb begin
     if (long_sample) begin
       samp_d  = tick_next <= 9'd318;
-      ref_d   = tick_next >= 9'd1   && tick_next <= 9'd78;
-      cal_p_d = tick_next >= 9'd2   && tick_next <= 9'd77;
-      xfer_d  = tick_next >= 9'd158 && tick_next <= 9'd317;
-      cal_n_d = tick_next >= 9'd159 && tick_next <= 9'd316;
+      ref_d   = (tick_next >= 9'd1  && tick_next <= 9'd78)  || (tick_next >= 9'd241 && tick_next <= 9'd278);
+      cal_p_d = (tick_next >= 9'd2  && tick_next <= 9'd77)  || (tick_next >= 9'd242 && tick_next <= 9'd277);
+      xfer_d  = (tick_next >= 9'd79 && tick_next <= 9'd238) || (tick_next >= 9'd279 && tick_next <= 9'd317);
+      cal_n_d = (tick_next >= 9'd80 && tick_next <= 9'd237) || (tick_next >= 9'd280 && tick_next <= 9'd316);
     end else begin
       samp_d  = sample_cycle && tick_next <= 9'd78;
       ref_d   = sample_cycle && tick_next >= 9'd1  && tick_next <= 9'd38;

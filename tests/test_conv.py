@@ -38,9 +38,12 @@ def test_three_ideal_conversions(tmp_path, capsys):
 def test_steps_of_each_mirror(tmp_path, capsys):
     values = run(tmp_path, converted(gain=1.02), capsys)
     # 0.745 V starts with an up pulse of 64 clocks, 0.852 V and 0.955 V with a down pulse
-    assert values["step_p64_mv"] == pytest.approx(64 * 1.25 * 1.02, rel=1e-4)
-    assert values["step_n64_mv"] == pytest.approx(-64 * 1.25 * 1.02, rel=1e-4)
-    assert values["step_p1_mv"] == pytest.approx(1.25 * 1.02, rel=1e-4)
+    assert values["step1_p64_mv"] == pytest.approx(64 * 1.25 * 1.02, rel=1e-4)
+    assert values["step2_n64_mv"] == pytest.approx(-64 * 1.25 * 1.02, rel=1e-4)
+    assert values["step3_n64_mv"] == pytest.approx(-64 * 1.25 * 1.02, rel=1e-4)
+    # code 44 ends 0, 0, 1, 0, 1, 1, 0, 0: its last pulse is up, one clock
+    assert values["step1_p1_mv"] == pytest.approx(1.25 * 1.02, rel=1e-4)
+    assert len([name for name in values if name.startswith("step")]) == 21
 
 
 def test_line_error_known_answer():

@@ -101,3 +101,12 @@ def test_supplied_cells_are_left_out(tmp_path):
 def test_missing_case_fails(tmp_path):
     with pytest.raises(MeasurementError):
         startup_bench.measure(tmp_path)
+
+
+def test_log_errors():
+    log = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+          "Note: True gmin stepping completed\nvp1 = 0.77\n"
+    assert startup_bench.log_errors(log) == []
+    assert startup_bench.log_errors(log + "Error: no such vector v(cap)\n") == ["Error: no such vector v(cap)"]
+    assert startup_bench.log_errors("doAnalyses: TRAN:  Timestep too small\n")
+    assert startup_bench.log_errors("meas tran vp1 = failed\n")

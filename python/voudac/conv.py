@@ -122,12 +122,9 @@ def function_errors(found, expected):
 
 
 def step_figures(found):
-    """Mean step of each mirror and pulse length over the conversions, in mV."""
-    steps = {}
-    for conversion in found:
-        for mirror, clocks, step in conversion.steps():
-            steps.setdefault((mirror, clocks), []).append(step)
-    return {f"step_{mirror}{clocks}_mv": 1e3 * float(np.mean(values)) for (mirror, clocks), values in sorted(steps.items())}
+    """Every step of every conversion, in mV, named by conversion, mirror and pulse length."""
+    return {f"step{index}_{mirror}{clocks}_mv": 1e3 * step
+            for index, conversion in enumerate(found, 1) for mirror, clocks, step in conversion.steps()}
 
 
 def line_error(codes, inputs=ROW5_INPUTS):

@@ -1,23 +1,23 @@
 """Start-up bench: the five start-up cases as separate ngspice runs side by side, then the
 P/N slope mismatch of each case's first valid conversion.
 
-Icarus runs once in an ngspice process, so each case needs a process of its own. Under
-signoff the models and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; from make
-they come from the kit and the project, as for every other make target."""
+Icarus runs once in an ngspice process, so each case needs a process of its own. The models
+and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
 
-import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import run, startup
+from . import startup
 from .logs import MeasurementError, read_values, show
 
-DECK = run.ROOT / "benches" / "startup.sp"
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "startup.sp"
+ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                    r"could not find a valid modelname|unable to open|no such vector|\bfailed!?\s*$|=\s*failed", re.I | re.M)
 
 # memory gates at each rail pair, then a supply ramp with RST_N pulsed inside CAL_N
 CASES = {
@@ -27,6 +27,47 @@ CASES = {
     4: {"gate_p": "{vdd}", "gate_n": "{vdd}"},
     5: {"ramp": "1", "reset_again": "1"},
 }
+
+
+def log_errors(text):
+    """Lines of an ngspice log that void the run; warnings and notes (gmin stepping that
+    falls back to another method) do not."""
+    return [line.strip() for line in text.splitlines()
+            if ERRORS.search(line) and not re.match(r"\s*(warning|note)\b", line, re.I)]
+
+
+def inline(path, seen=()):
+    """The deck with the project's own .include files written in, and $ROOT replaced."""
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = os.path.expandvars(match[1])
+        other = (path.parent / name).resolve()
+        if not other.is_file():
+            raise MeasurementError(f"{path}: cannot find {name}")
+        if other not in seen:
+            lines.extend(inline(other, (*seen, path.resolve(), other)))
+    return lines
+
+
+def link_cosim(lines, folder):
+    """ngspice lowers the case of sim_args, so the Icarus image is reached through a link in the run folder."""
+    out = []
+    for line in lines:
+        match = re.search(r'sim_args\s*=\s*\[\s*"([^"]+)"', line)
+        if match and line.lstrip().lower().startswith(".model"):
+            image = Path(match[1])
+            if not image.is_file():
+                raise MeasurementError(f"{image} is missing: run make rtl first")
+            link = folder / "cosim.vvp"
+            link.symlink_to(image)
+            line = line.replace(match[1], "./cosim.vvp")
+        out.append(line)
+    return out
 
 
 def subcircuits(path):
@@ -50,8 +91,8 @@ def without(lines, names):
 
 def body(folder, supplied):
     """The deck with the project's includes written in, less the cells the netlist supplies."""
-    lines = without(run.inline(DECK), supplied)
-    lines = run.link_cosim(lines, folder)
+    lines = without(inline(DECK), supplied)
+    lines = link_cosim(lines, folder)
     return lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
 
 
@@ -70,7 +111,7 @@ def simulate(folder):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                               stdout=log, stderr=subprocess.STDOUT)
-    errors = run.log_errors((folder / "run.log").read_text(errors="replace"))
+    errors = log_errors((folder / "run.log").read_text(errors="replace"))
     if done.returncode or errors:
         raise MeasurementError(f"{folder}: ngspice failed ({errors[0] if errors else done.returncode})")
 
@@ -78,10 +119,6 @@ def simulate(folder):
 def prologue_from_signoff():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return [f".include {header}", f".include {netlist}"], subcircuits(netlist)
-
-
-def prologue_from_kit(corner, vdd, temp):
-    return [*run.kit(corner, run.PASSIVES[corner], temp), f".param vdd={vdd}", f".param vddd={vdd}"], set()
 
 
 def measure(folder):
@@ -102,21 +139,13 @@ def measure(folder):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m voudac.startup_bench")
-    parser.add_argument("--corner", help="run from make at this process corner, without signoff")
-    parser.add_argument("--vdd")
-    parser.add_argument("--temp")
-    args = parser.parse_args(argv)
+    if argv:
+        print("usage: python -m voudac.startup_bench (from a signoff command bench)", file=sys.stderr)
+        return 2
     try:
-        if args.corner:
-            corner, vdd, temp = run.conditions(args.corner, args.vdd, args.temp)
-            folder = run.ROOT / "build" / "run" / f"startup-{corner}"
-            shutil.rmtree(folder, ignore_errors=True)
-            prologue, supplied = prologue_from_kit(corner, vdd, temp)
-        else:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            prologue, supplied = prologue_from_signoff()
-        image = run.ROOT / "build" / "rtl" / "voudac_seq.vvp"
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        prologue, supplied = prologue_from_signoff()
+        image = ROOT / "build" / "rtl" / "voudac_seq.vvp"
         if not image.is_file():
             raise MeasurementError(f"{image} is missing: run make rtl first")
         for case in CASES:
@@ -124,7 +153,7 @@ def main(argv):
         with ThreadPoolExecutor(len(CASES)) as pool:
             list(pool.map(simulate, [folder / f"case{case}" for case in CASES]))
         measure(folder)
-    except (MeasurementError, run.RunError, KeyError) as error:
+    except (MeasurementError, KeyError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     return 0
