@@ -75,6 +75,11 @@ skew: layout venv
 		$(SIM) pulse --at dly_$$path=3e-10,-3e-10 --out build/run/skew-$$path-$(CORNER) || exit 1; \
 	done
 
+# Each block bench once at each crossing, the whole converter at the corners of the range,
+# and the sampling gate at ss; writes doc/crossings.md. Outside CI.
+crossings: rtl layout venv
+	PYTHONPATH=python python -m voudac.crossings --jobs $(JOBS)
+
 # TESTS
 pytest: venv
 	PYTHONPATH=python python -m pytest -q tests

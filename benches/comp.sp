@@ -1,5 +1,8 @@
 Voudac comparator: decision time, trip point and noise estimate
 
+* The DAC capacitor as its schematic, the load the comparator sees in the drawn core
+.include $ROOT/ip/dac_cap.spice
+
 * INP less VCM is vtest plus the step of each decision (step0 to step7, zero in the searches)
 .param vtest=0 step0=0 step1=0 step2=0 step3=0 step4=0 step5=0 step6=0 step7=0
 

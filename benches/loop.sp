@@ -1,4 +1,4 @@
-Loop gain of every feedback loop of the two mirrors
+Loop gain of every feedback loop of the two mirrors, schematic with the drawn core's wiring
 
 .include $ROOT/ip/rdcm_p.spice
 .include $ROOT/ip/rdcm_n.spice
@@ -29,6 +29,19 @@ Vdnb dn_b 0 {vdd}
 
 Xp vdda 0 iref xnode out ref ref_b cal_p cal_p_b xfer xfer_b up up_b rdcm_p
 Xn vdda 0 xnode out xfer xfer_b cal_n cal_n_b dn dn_b rdcm_n
+
+* WIRING OF THE DRAWN CORE
+* The mirrors are simulated from their schematics, since the loops are broken at nodes inside
+* them. Each node of the loops gets the wiring capacitance that the extracted core gives it
+* (signoff extract signoff/core.toml voudac_core), all of it to ground.
+Cwpmd xp.md 0 17f
+Cwpvg xp.vg 0 16.8f
+Cwpmg xp.mg 0 28.5f
+Cwnmd xn.md 0 13f
+Cwnvg xn.vg 0 25.5f
+Cwnmg xn.mg 0 45.9f
+Cwxnode xnode 0 18.4f
+Cwiref iref 0 10.8f
 
 * HELD GATES AND HIGH-IMPEDANCE NODES
 * A memory gate in hold is set through 1 GOhm to the voltage its calibration gave, and IREF

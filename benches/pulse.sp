@@ -95,8 +95,8 @@ Rclkc clkc_l clkc 100
 * ANALOG BLOCK
 Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp voudac_analog
 
-* memory gates start at the rails, so the power-on calibration must bring them up
-.ic v(xana.xcore.xp.mg)={vdd} v(xana.xcore.xn.mg)=0
+* The memory gates start where the operating point leaves them. No .ic reaches them: the drawn
+* core is flat, and sign-off renames only the nets of a drawn cell placed in the deck itself.
 
 .csparam tclk={tclk} c1={c1} c2={c2} tend={tend}
 * The default gmin of 1 pS across every junction would droop a held gate by more than the

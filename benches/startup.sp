@@ -4,6 +4,8 @@ Voudac start-up: one case of memory gates, supply ramp and reset, then the first
 * gate_p and gate_n are the memory gates' start, ramp = 1 raises the supplies from zero over
 * 1 us, and reset_again = 1 pulls RST_N low inside the power-on CAL_N
 .param gate_p=0 gate_n=0 ramp=0 reset_again=0
+* the run stops just after valid rises for the first time
+.param tstop=21.5u
 
 * SUPPLIES
 * P's hold capacitor is tied to VDDA, so in a ramp from zero P's gate follows VDDA whatever
@@ -14,7 +16,8 @@ Vddd vddd 0 pwl(0 {vddd*(1-ramp)} 1u {vddd})
 * STIMULUS
 * RST_N rises at 1.505 us, so the power-on cycle 0 starts at 1.515625 us and its long CAL_N runs
 * from 2.77 us to 5.23 us. With reset_again, RST_N is low from 5.005 us to 5.105 us, the second
-* power-on cycle 0 starts at 5.109375 us and the first valid conversion ends at 21.36 us.
+* power-on cycle 0 starts at 5.109375 us and valid first rises at 20.11 us, where it rises at
+* 16.52 us without.
 Vrst rst_src 0 pwl(0 0 1.505u 0 1.5052u {vddd} 5.005u {vddd} 5.0052u {vddd*(1-reset_again)}
 + 5.105u {vddd*(1-reset_again)} 5.1052u {vddd})
 * 60 mV under VCM, so that the first pulses are up 64, dn 32 and up 16 at every corner: each
@@ -30,13 +33,14 @@ aseq [clk_d rst_n_d comp_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_
 
 .ic v(xconv.xana.xcore.xp.mg)={gate_p} v(xconv.xana.xcore.xn.mg)={gate_n}
 
+.csparam tstop={tstop}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 
 .control
 save v(xconv.xana.cap) v(xconv.vcm) v(xconv.clkc) v(xconv.comp) v(xconv.valid) v(xconv.data0)
 + v(xconv.data1) v(xconv.data2) v(xconv.data3) v(xconv.data4) v(xconv.data5) v(xconv.data6)
 + v(xconv.data7) v(xconv.xana.xcore.xp.mg) v(xconv.xana.xcore.xn.mg)
-tran 1n 21.5u
+tran 1n $&tstop
 meas tran gate_p_start find v(xconv.xana.xcore.xp.mg) at=1.5u
 meas tran gate_n_start find v(xconv.xana.xcore.xn.mg) at=1.5u
 

@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case and changed
-the plan. A second reading of the plan against the specification added R10. The last
-column says which test or run covers each finding, and whether it has run. Every figure in
-it is from the transistor-level schematic, from ``signoff sim`` or the sign-off run at the
-corner named; none is from a layout or the model, which do not exist yet.
+the plan. A second reading of the plan against the specification added R10, the first
+transistor runs R11 and R12, and a reading of the work orders R13 to R15 and the two
+fresh-machine findings F1 and F2. The last column says which test or run covers each
+finding, and whether it has run. Figures of R1 to R9 are from the transistor-level
+schematic, before the core was drawn; the README's results table gives the present figures
+and the run that made each.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +49,7 @@ corner named; none is from a layout or the model, which do not exist yet.
      - Breaks the start-up row
      - A power-on calibration of 4 cycles after every RST_N release, with valid low. IREF
        is parked on a replica of P's diode and XFER on a replica of N's input outside their
-       phases.
+       phases. The power-on cycle ends with the pattern of a normal cycle 0 (see R12).
      - ``startup`` from the four rail combinations of the two memory gates, and with RST_N
        pulsed inside CAL_N. Ran at tt, ss_cold and ff_hot: the worst case gives 0.071, 0.148
        and 0.074 %. The logic bench that checks the power-on
@@ -102,18 +104,83 @@ corner named; none is from a layout or the model, which do not exist yet.
        peaks near 1.0 V.
      - Margin
      - R_TG is checked over the whole 0.69 to 1.01 V.
-     - ``conv`` at ss_cold converts 0.955 V (ran: code 224). A TG sweep in a sampling bench
-       is not in the project yet. A scratch sweep at ss_cold put the peak on-resistance at
-       4.8 kOhm near 0.92 V.
+     - The sampling bench (``samp``, run by ``make crossings`` at ss, 1.71 V, -40 C, on the
+       extracted core) sweeps the on-resistance over 0.69 to 1.01 V and reads the settling
+       error at the end of sampling from both ends of the range; the README gives both.
+       ``make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955`` converts the top input.
    * - R10
-     - Rows 1, 2, 3 and 5 must hold on the extracted core, but the locked configuration is
-       of kind models and judges schematics. A 0.5 fF coupling from a control wire to CAP
-       with a net 1.8 V step per pulse is 0.9 fC (0.11 mV), above row 3, and the schematic
-       run would still pass.
-     - Rows 1, 2, 3 and 5 could be signed off without layout
-     - The drawn core gets its own configuration of kind analog (signoff/core.toml) with
-       voudac_core as its drawn cell, and ``iout``, ``pulse`` with mismatch and ``conv``
-       run on the extracted netlist. Until then rows 1, 2, 3 and 5 stay listed as shown on
-       the schematic only.
-     - The core layout is not built yet; the item ``core_layout`` in signoff/pending
-       carries the rule.
+     - Rows 1, 2, 3 and 5 bind on the extracted core, but the locked configuration judged
+       schematics. 0.2 fF from cal_n onto N's mg, not matched by cal_n_b, moves N's current
+       by about 3.4 nA at hold, 0.54 % of slope, and a schematic run still passes.
+     - Rows 1, 2, 3, 5 unproven
+     - ``voudac_core`` is drawn (layout/) and listed with its ``layout`` key in
+       signoff/voudac.toml in place of its four leaves, so ``iout``, ``pulse`` (with its 20
+       samples), ``conv`` and ``startup`` simulate the extracted core. signoff/core.toml, of
+       kind analog, runs DRC, LVS and extraction with row 1 on the core alone. Each hold line
+       and its complement are drawn as a pair at N's and P's memory gate; extraction gives
+       37 aF from cal_n and 67 aF from cal_n_b onto N's mg.
+     - CI: ``signoff run signoff/core.toml`` (DRC, LVS, PEX, row 1) and the rows of
+       signoff/voudac.toml on the extracted core at every corner. A planted layout slip,
+       cal_n routed along N's mg without cal_n_b (tests/faults/cal_n_beside_mg.patch), must
+       fail ``spec:slope``.
+   * - R11
+     - The function figure's second term, final residue within 1.25 LSB of the middle of
+       the three, fails an exact search: each final residue lies anywhere within one step
+       of the trip point. A behavioural check failed 16 % of offset and gain combinations,
+       and ff_hot failed it by 0.19 mV with every decision consistent.
+     - False failure of ``function``
+     - ``func_errors`` counts output bits against the latched decisions, the fewest of the
+       24 decisions more than 0.6 mV on the wrong side of one common threshold, and final
+       residues more than 1.25 LSB outside the trip interval.
+     - tests/test_conv.py on a behavioural converter: an offset-by-gain grid (offset up to
+       10 mV, gain 0.85 to 1.15) scores 0, and a dead P or N mirror, a comparator stuck at
+       0 or 1, a swapped comparator and reversed output bits each score at least 1, alone
+       and with offset and gain. Runs in CI. ``conv`` at tt, ss_cold and ff_hot in CI.
+   * - R12
+     - The first pulse of a conversion did not match the pulse bench (64-clock N step
+       80.98 mV against 80.60 mV for P at tt). Cause: the StrongARM tail floated while clkc
+       was low, so the first decision after a long idle took 1.9 fC more from CAP than any
+       later one. A second cause appeared once that was mended: the first conversion after
+       power-on had 0.15 % more gain, because its mirrors copied from a different start.
+     - Margin of rows 2 and 7, model fidelity
+     - A pfet pulls the StrongARM tail to VDDA while clkc is low, so every decision starts
+       alike. The power-on cycle ends with the pattern of a normal cycle 0. The pulse bench
+       clocks the comparator as a conversion does.
+     - ``conv`` prints every step of its three conversions; ``python -m voudac.steps``
+       compares each with the pulse bench's S*T + B at the same corner (tests/test_steps.py
+       tests it). The closing figures are in the README.
+   * - R13
+     - The planted circuit fault that must move a model figure was a dump tied to a rail,
+       which this design cannot make: no node joined to CAP moves at a steering edge.
+     - Planted fault not catchable
+     - A slip this design can make, checked to move ``dnl`` past 0.9 LSB.
+     - Waits for the model; listed in signoff/pending.
+   * - R14
+     - CI took 21 minutes on 8 cores, up to 170 CPU-minutes. The extracted core, the model,
+       agreement and three more faults would pass a 2-core machine's 120 minutes.
+     - Landing at risk
+     - Start-up cases stop when valid first rises (16.6 us, or 20.2 us for the reset case,
+       where they ran to 21.5 us); decks save only the nodes they measure.
+     - The closing note records CI's wall time and the CPU time of each bench.
+   * - R15
+     - ``iout`` and ``loop`` read saturation margins through device probes, which the
+       extracted netlist renumbers, so every run on the drawn core would be voided.
+     - Rows iout_p, iout_n and stability would fail
+     - ``iout`` measures currents and node voltages only. ``loop`` includes the mirrors'
+       schematics itself, with the extracted wiring capacitance of md, vg, mg, XNODE and
+       IREF added, and prints the diode path's saturation margin in CAL_P.
+     - ``iout`` on the extracted core and ``loop`` at every corner in CI.
+   * - F1
+     - ``make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955`` stopped at once on a fresh
+       machine: make exported TEMP, and iverilog took it as its temporary folder. CI
+       passed only because .ci/run set TMPDIR.
+     - The README command fails
+     - The Makefile unexports CORNER, VDD, TEMP and VIN, and .ci/run no longer sets TMPDIR.
+     - Every CI run goes through the same Makefile without TMPDIR.
+   * - F2
+     - The system Python has numpy but not scipy or pytest, so ``make test`` and the post
+       scripts of ``make tran`` failed outside .ci/run.
+     - The README commands fail
+     - Every target that runs Python first makes build/venv from requirements.txt, and
+       puts it first on PATH; .ci/run uses the same target.
+     - ``make tran`` ran from the Makefile alone here; CI makes the venv the same way.

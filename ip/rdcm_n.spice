@@ -49,6 +49,6 @@ XCC vg VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; dominant pole at vg, 60 deg 
 * The OUT cascode gate joins vg from VSS at each dn edge and pulls vg down by about 0.11 V. This
 * gate holds charge on vg while dn is low and gives it back as dn rises. It gives about 15 mV
 * more than the kick, since vg must also rise when XCO takes over from XCD, whose drain is at VDDA.
-XKO dn vg dn VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sized at tt; like the kick, its charge grows with vg
+XKO dn vg dn VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sized at tt on the extracted core, where the wiring of go doubles the kick; like the kick, its charge grows with vg
 
 .ends rdcm_n

@@ -27,7 +27,9 @@ place XGOD nfet_01v8      3.825  1.845 {*}$nmin
 place XGOP pfet_01v8_lvt  6.055  1.865 {*}$pmin
 place XGDN2 nfet_01v8_lvt 8.285  1.845 {*}$nmin
 place XGON nfet_01v8_lvt  10.335 1.845 {*}$nmin
-place XKO  nfet_01v8_lvt  12.46  2.155 w 1.5 l 0.3 nf 1 botc 0
+# The left ring side of XKO is drawn without contacts exactly over the right side of XGON's,
+# so the 0.75 um gate fits the row and no port moves.
+place XKO  nfet_01v8_lvt  12.215 2.155 w 1.5 l 0.75 nf 1 botc 0 glc 0
 place XGDD2 nfet_01v8     14.585 1.845 {*}$nmin
 place XGDP2 pfet_01v8_lvt 16.815 1.865 {*}$pmin
 place XGDP1 pfet_01v8_lvt 19.065 1.865 {*}$pmin
@@ -49,7 +51,7 @@ foreach x {2.8 9.31 22.32 33.28} {
     vias locali metal1 $x 0.95
     wire metal1 0.3 $x 0.3 $x 0.95
 }
-foreach {x1 x2} {2.565 3.035  9.075 9.545  11.125 11.595  13.325 13.795  22.085 22.555
+foreach {x1 x2} {2.565 3.035  9.075 9.545  13.305 13.795  22.085 22.555
                  24.135 24.605  26.185 26.655  33.045 33.515  35.095 35.565} {
     rect locali [expr {$x1 - 0.085}] 1.1 [expr {$x2 + 0.085}] 1.3
 }
@@ -117,19 +119,19 @@ wire metal1 0.2 1.6 2.695 1.6 3.75
 wire metal1 0.2 32.08 2.695 32.08 3.75
 wire metal1 0.2 4.2 2.0 4.2 3.75
 foreach {x y} {1.995 6.15  6.485 5.55  7.955 4.95  8.615 4.35  10.005 3.75  10.665 5.55
-               12.46 5.55  15.65 4.35  19.495 5.55  21.625 4.35  23.015 5.55  24.37 3.75
+               12.215 5.55  15.65 4.35  19.495 5.55  21.625 4.35  23.015 5.55  24.37 3.75
                27.115 4.95  28.51 5.55  30.105 3.75  31.685 6.15  33.28 6.75
                4.89 7.35  17.94 7.35  30.62 7.35} {
     vias metal1 metal2 $x $y
 }
 foreach {x y1 y2} {1.995 2.0 6.15  6.485 2.0 5.55  7.955 2.0 4.95  8.615 2.0 4.35
-                   10.005 2.0 3.75  10.665 2.0 5.55  12.46 3.13 5.55  15.65 2.0 4.35
+                   10.005 2.0 3.75  10.665 2.0 5.55  12.215 3.13 5.55  15.65 2.0 4.35
                    19.495 2.0 5.55  21.625 2.0 4.35  23.015 2.0 5.55  24.37 2.0 3.75
                    27.115 2.0 4.95  28.51 2.0 5.55  30.105 2.0 3.75  31.685 2.0 6.15
                    33.28 2.0 6.75} {
     wire metal2 0.2 $x $y1 $x $y2
 }
-vias metal1 metal2 12.46 3.13
+vias metal1 metal2 12.215 3.13
 
 # OUT
 vias metal1 metal2 1.205 2.0

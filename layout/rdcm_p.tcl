@@ -141,9 +141,10 @@ proc bridge {x1 x2 y} { rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.08
 set row 6.6
 set rail 4.95
 array set bus {cal_p_b 1.3 cal_p 1.9 ref_b 1.3 ref 1.9 xfer 2.5 xfer_b 3.1 up_b 3.7 up 4.3}
+set t0 7.75     ;# go
 set t1 8.3      ;# VDDA
 set t2 8.9      ;# IREF, vg
-set t3 9.5      ;# mg, gd, xr, go
+set t3 9.5      ;# mg, gd, xr
 set t4 10.1     ;# gi, gx
 set t5 10.7     ;# XNODE
 set lower 11.2
@@ -169,9 +170,11 @@ place_row 0.3 $row centre [list \
     [list XGDP3 pfet_01v8 $sw] [list XGDP2 pfet_01v8 $sw] [list XGDP1 pfet_01v8 $sw] gap \
     [list XGDN1 nfet_01v8_lvt $sn] [list XGDN2 nfet_01v8_lvt $sn] [list XGDN3 nfet_01v8_lvt $sn] \
     [list XXN1 nfet_01v8_lvt $sn] [list XXN2 nfet_01v8_lvt $sn] [list XXN3 nfet_01v8_lvt $sn] \
-    [list XGON nfet_01v8_lvt $sn] space \
-    [list XKO nfet_01v8_lvt {l 0.6 w 1.1 guard 1}] gap \
+    [list XGON nfet_01v8_lvt $sn] gap \
     [list XGOP pfet_01v8 $sw] [list XGOU pfet_01v8 $sw]]
+
+# At l = 3.5 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
+device XKO nfet_01v8_lvt 50.2 1.6 l 3.5 w 1.1 guard 1
 
 # OUT cascode in the inner bottom corner
 device XCO pfet_01v8_lvt 57.9 2.0 l 0.7 w 0.84 guard 1
@@ -212,11 +215,11 @@ rect metal3 11.7 11.7 12.2 14.1
 foreach {left right} {
     XDN XSN  XSN XSP  XSP XDP  XRSN XRSP  XGIU XGIP  XGIP XGIN  XGXN XGXP  XGXP XGXU
     XGXU XGDU1  XGDU1 XGDU2  XGDU2 XGDU3  XGDU3 XGDP3  XGDP3 XGDP2  XGDP2 XGDP1  XGDP1 XGDN1
-    XGDN1 XGDN2  XGDN2 XGDN3  XXN1 XXN2  XXN2 XXN3  XKO XGOP  XGOP XGOU
+    XGDN1 XGDN2  XGDN2 XGDN3  XXN1 XXN2  XXN2 XXN3  XGOP XGOU
 } {
     hjump [R $left] [L $right] $row
 }
-foreach {left right} {XDN XSN  XRSP XGIU  XGON XKO} {
+foreach {left right} {XDN XSN  XRSP XGIU} {
     bridge [ring $left right] [ring $right left] $row
 }
 foreach name {XDN XSN XSP XDP XRSN XGIN XGXN XGDN1 XGDN2 XGDN3 XXN1 XXN2 XXN3 XGON} {
@@ -231,8 +234,8 @@ proc rise {x y track} {
 foreach {name side track} {
     XDN right t3  XDP left t3  XDP right t3  XRSN left t2  XRSP right t2  XGIU left t1
     XGIP left t4  XGIP right t2  XGIN right t4  XGXN left t4  XGXN right t2
-    XGDU2 left t3  XGDU3 right t3  XGDP1 right t2  XXN1 left t3  XGON left t2  XGON right t3
-    XKO left t2  XKO right t2  XGOU left t3  XGOU right t1  XGXU left t4
+    XGDU2 left t3  XGDU3 right t3  XGDP1 right t2  XXN1 left t3  XGON left t2  XGON right t0
+    XGOP left t2  XGOU left t0  XGOU right t1  XGXU left t4
 } {
     rise [edge $name $side] $row [set $track]
 }
@@ -267,7 +270,7 @@ set gates {
     cal_p_b {XDN XSP} cal_p {XSN XDP}
     ref_b {XRSN XGIP XGDU1 XGDN1 XXN1} ref {XRSP XGIU XGIN XGDP1}
     xfer {XGXN XGXU XGDP2} xfer_b {XGXP XGDU2 XGDN2 XXN2}
-    up_b {XGDU3 XGDN3 XXN3 XKO XGOP} up {XGDP3 XGON XGOU}
+    up_b {XGDU3 XGDN3 XXN3 XGOP} up {XGDP3 XGON XGOU}
 }
 set pins {cal_p_b XDN cal_p XSN ref_b XRSN ref XRSP xfer XGXN xfer_b XGXP up_b XGDU3 up XGDP3}
 foreach {line names} $gates {
@@ -307,6 +310,26 @@ set vdda [expr {([ring XGIP right] + [ring XGIN left]) / 2.0}]
 rect metal2 [expr {$vdda - 0.2}] 0 [expr {$vdda + 0.2}] $t1
 rect metal2 [expr {$vdda - 0.6}] 0 [expr {$vdda + 0.6}] 0.9
 pin VDDA metal2 $vdda 0.5
+
+# KICK COMPENSATION
+# vg leaves XKO on met2 to the right and rises to T2 2 um clear of XGOU's up stub.
+set kick 54.45
+set y [field XKO 1]
+via1 [L XKO] $y
+via1 [R XKO] $y
+track [L XKO] $kick $y
+via1 $kick $y
+vline $kick $y $t2
+via1 $kick $t2
+vline 49.5 [gate_y XKO top] $bus(up_b)
+
+# Ring to the VSS rail on met2, under the up and up_b buses
+set x 48.4
+set y [ring XKO top]
+tie $x $y h
+via1 $x $y
+stub $x $y $rail
+via1 $x $rail
 
 # LOWER CHANNEL
 proc span {y args} {
@@ -443,16 +466,17 @@ tie $x [ring XRX bottom] h
 
 # Remaining channel tracks
 span $t1 0.5 58.2
-span $t2 13.4 [edge XKO right]
-span $t3 [edge XGON right] 56.1
+span $t2 13.4 $kick
 span $t4 [C XCI] [edge XGIN right]
 span $t4 [edge XGXN left] [C XCX]
 span $t5 [edge XXN3 right] 59.0
 
 # OUT CORNER
-# go reaches XCO's bottom gate contact, so md leaves its source straight up.
-vline 56.1 1.26 $t3
-via1 56.1 $t3
+# go runs on T0 under the VDDA track, clear of vg on T2, and reaches XCO's bottom gate contact,
+# so md leaves its source straight up.
+span $t0 [edge XGON right] 56.1
+vline 56.1 1.26 $t0
+via1 56.1 $t0
 hjump 56.1 [C XCO] 1.26
 rise [edge XCO left] [field XCO 1] $u1
 tie 58.2 [ring XCO top] h

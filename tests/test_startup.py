@@ -110,3 +110,15 @@ def test_log_errors():
     assert startup_bench.log_errors(log + "Error: no such vector v(cap)\n") == ["Error: no such vector v(cap)"]
     assert startup_bench.log_errors("doAnalyses: TRAN:  Timestep too small\n")
     assert startup_bench.log_errors("meas tran vp1 = failed\n")
+
+
+def test_probes_follow_a_flat_core(tmp_path):
+    lines = [".ic v(xconv.xana.xcore.xp.mg)=0 v(xconv.xana.xcore.xn.mg)=1", "save v(xconv.xana.cap)"]
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt voudac_core VDDA VSS\nX0 xp_mg a VDDA VDDA p\n.ends\n")
+    assert startup_bench.flat_nets(lines, flat) == [
+        ".ic v(xconv.xana.xcore.xp_mg)=0 v(xconv.xana.xcore.xn_mg)=1", "save v(xconv.xana.cap)"]
+    hierarchical = tmp_path / "schematic.spice"
+    hierarchical.write_text(".subckt voudac_core VDDA VSS\nxp VDDA VSS rdcm_p\n.ends\n")
+    assert startup_bench.flat_nets(lines, hierarchical) == lines
+    assert startup_bench.flat_nets(lines, None) == lines

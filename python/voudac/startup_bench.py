@@ -21,11 +21,11 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timest
 
 # memory gates at each rail pair, then a supply ramp with RST_N pulsed inside CAL_N
 CASES = {
-    1: {"gate_p": "0", "gate_n": "0"},
-    2: {"gate_p": "0", "gate_n": "{vdd}"},
-    3: {"gate_p": "{vdd}", "gate_n": "0"},
-    4: {"gate_p": "{vdd}", "gate_n": "{vdd}"},
-    5: {"ramp": "1", "reset_again": "1"},
+    1: {"gate_p": "0", "gate_n": "0", "tstop": "16.6u"},
+    2: {"gate_p": "0", "gate_n": "{vdd}", "tstop": "16.6u"},
+    3: {"gate_p": "{vdd}", "gate_n": "0", "tstop": "16.6u"},
+    4: {"gate_p": "{vdd}", "gate_n": "{vdd}", "tstop": "16.6u"},
+    5: {"ramp": "1", "reset_again": "1", "tstop": "20.2u"},
 }
 
 
@@ -89,16 +89,29 @@ def without(lines, names):
     return out
 
 
-def body(folder, supplied):
+def flat_nets(lines, netlist):
+    """Probes into the core's mirrors by their extracted names where the netlist gives the
+    core flat (xcore.xp.mg becomes xcore.xp_mg)."""
+    if netlist is None or not re.search(r"(?im)^\s*\.subckt\s+voudac_core\b", Path(netlist).read_text()):
+        return lines
+    text = Path(netlist).read_text()
+    core = text[re.search(r"(?im)^\s*\.subckt\s+voudac_core\b", text).start():]
+    core = core[:re.search(r"(?im)^\s*\.ends", core).end()]
+    if not re.search(r"\bxp_mg\b", core):
+        return lines
+    return [re.sub(r"\bxcore\.(x[a-z]+)\.(\w+)", r"xcore.\1_\2", line, flags=re.I) for line in lines]
+
+
+def body(folder, supplied, netlist=None):
     """The deck with the project's includes written in, less the cells the netlist supplies."""
     lines = without(inline(DECK), supplied)
-    lines = link_cosim(lines, folder)
+    lines = flat_nets(link_cosim(lines, folder), netlist)
     return lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
 
 
-def write_case(case, folder, prologue, supplied):
+def write_case(case, folder, prologue, supplied, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
-    title, lines = body(folder, supplied)
+    title, lines = body(folder, supplied, netlist)
     settings = CASES[case]
     params = [f".param {name}={value}" for name, value in settings.items()]
     text = "\n".join([title, *prologue, *lines, *params, ".end"]) + "\n"
@@ -149,7 +162,7 @@ def main(argv):
         if not image.is_file():
             raise MeasurementError(f"{image} is missing: run make rtl first")
         for case in CASES:
-            write_case(case, folder / f"case{case}", prologue, supplied)
+            write_case(case, folder / f"case{case}", prologue, supplied, os.environ["SIGNOFF_NETLIST"])
         with ThreadPoolExecutor(len(CASES)) as pool:
             list(pool.map(simulate, [folder / f"case{case}" for case in CASES]))
         measure(folder)

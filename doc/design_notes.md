@@ -69,20 +69,61 @@ pulse down, and left P with no long pulse to measure.
 ## The run script took an ngspice warning for an error
 
 `make pulse` stopped on "Warning: Dynamic gmin stepping failed", which ngspice prints before
-it falls back to true gmin stepping and succeeds. The runner now voids a run on error lines
-only, and `tests/test_run.py` holds both kinds of line.
+it falls back to true gmin stepping and succeeds. The runner then voided a run on error
+lines only. The make targets now run through `signoff sim`, and the start-up bench, which
+still starts its own ngspice runs, keeps that rule, with both kinds of line in
+tests/test_startup.py.
 
 ## Final residues of an exact search
 
-At ff_hot, `conv` counts one function error although every decision of the three
-conversions agrees with one comparator trip point (between -4.49 and -3.40 mV). After the
+At ff_hot, the first function figure counted one error although every decision of the three
+conversions agreed with one comparator trip point (between -4.49 and -3.40 mV). After the
 last 1-clock pulse the residue of an exact search can lie anywhere within one step of the
-trip point, so three residues can span two steps, while the function figure allows 1.25 LSB
-from their middle. Which way the three inputs fall depends on the gain and offset at each
-corner: at ff_hot one residue lies 1.75 mV from the middle against 1.56 mV. With the first
-mirrors, ss_cold failed the same way and tt passed by 0.3 uV; with the present ones both
-pass, tt by 0.31 mV. Any change to the mirrors, the capacitor or the comparator offset must
-therefore be followed by `conv` at tt. The row stays listed for ff_hot.
+trip point, so three residues can span two steps, while that figure allowed 1.25 LSB from
+their middle. A behavioural check failed 16 % of offset and gain combinations. The figure
+was redefined (R11): output bits against the latched decisions, plus the fewest decisions
+that lie more than 0.6 mV on the wrong side of one common threshold, plus final residues more
+than 1.25 LSB outside the trip interval. tests/test_conv.py runs it on a behavioural
+converter: an offset of up to 10 mV with a gain of 0.85 to 1.15 scores 0, and a dead mirror,
+a stuck or swapped comparator and reversed output bits each score at least 1. With the
+present circuit `conv` gives 0 at tt, ss_cold and ff_hot.
+
+## First step of a conversion
+
+Whole-converter runs at tt measured the first 64-clock N step at 80.98 mV against 80.60 mV
+for P, while shorter steps matched within 0.02 mV. The pulse bench, with the comparator
+clock held low, could not see it. A deck of the comparator alone on the DAC capacitor, with
+the sampling gate and no pulses, showed the cause: CAP moved by -237 uV between the first two
+decisions and by nothing between later ones. The StrongARM tail floats while clkc is low and
+climbs through the input pair, to 0.87 V after the long idle before the first decision and
+only to 0.60 V in the 72 clocks between later ones. The input devices' gate charge follows the
+tail, so the first decision took 1.9 fC more from CAP than any later one.
+
+- A pfet (Xrt) now pulls the tail to VDDA while clkc is low, as the reset pfets already did
+  for the other internal nodes, so every decision starts from one state. The same deck then
+  gives 0.1 uV for the first step.
+- The pulse bench clocks the comparator as a conversion does, so S and B hold what each
+  decision leaves on CAP.
+- The start-up note below explains why its measurement leaves out the first step; with the
+  reset that step no longer differs, but it is still left out.
+
+The decision time at ss_cold went from 12.0 to 12.5 ns, as the tail now discharges from VDDA.
+
+## First conversion after power-on
+
+With the tail reset in, `conv` at tt (schematic) still found every step of its first
+conversion 0.12 to 0.18 % larger than the pulse bench's, while the two later conversions
+matched within 0.02 mV. The first conversion follows the power-on cycle, whose CAL_P starts
+with the memory gate at a rail; the pulse bench and every later conversion follow a normal
+cycle 0, whose CAL_P starts from the parked IREF pin. The diode loop settles with a time
+constant of about 150 ns (0.8 pF over gm of the memory transistor), and neither start has
+settled fully at the end of CAL_P: a saved waveform gave the memory gate 1.112601 V after the
+power-on and 1.112483 V after a normal cycle 0, a difference worth about 0.15 % of current.
+
+- The power-on cycle 0 keeps its long CAL_P and CAL_N and now ends with the pattern of a
+  normal cycle 0 (clocks 240 to 319), so the last copy before the first conversion starts
+  from the same state as every later one. Its length stays 320 clocks.
+- `conv` at tt then gives every step within 0.023 mV of its pulse-bench value.
 
 ## Operating points by transient fallback
 
