@@ -46,6 +46,7 @@ layout: build/layout/voudac_core.gds
 
 build/layout/voudac_core.gds: $(LAYOUT)
 	rm -rf build/layout
+	mkdir -p build
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	test -s $@
 
