@@ -173,8 +173,8 @@ place_row 0.3 $row centre [list \
     [list XGON nfet_01v8_lvt $sn] gap \
     [list XGOP pfet_01v8 $sw] [list XGOU pfet_01v8 $sw]]
 
-# At l = 3.5 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
-device XKO nfet_01v8_lvt 50.2 1.6 l 3.5 w 1.1 guard 1
+# At l = 3.15 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
+device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.1 guard 1
 
 # OUT cascode in the inner bottom corner
 device XCO pfet_01v8_lvt 57.9 2.0 l 0.7 w 0.84 guard 1

@@ -123,7 +123,69 @@ power-on and 1.112483 V after a normal cycle 0, a difference worth about 0.15 % 
 - The power-on cycle 0 keeps its long CAL_P and CAL_N and now ends with the pattern of a
   normal cycle 0 (clocks 240 to 319), so the last copy before the first conversion starts
   from the same state as every later one. Its length stays 320 clocks.
-- `conv` at tt then gives every step within 0.023 mV of its pulse-bench value.
+- `conv` at tt then gave every step within 0.023 mV of its pulse-bench value, on the
+  schematic. The extracted core is slower to settle; see the notes below.
+
+## Pulses short on the extracted core
+
+The first extraction of the drawn core gave an intercept mismatch of 0.24 mV at tt and
+0.30 mV at ss_cold, against 0.001 mV on the schematic: P's pulses came out 2.2 ns short and
+N's 0.95 ns. Adding the extracted wiring of single nodes to the schematic found the cause.
+The OUT cascode gates (go) carry 5.5 fF (P) and 3.9 fF of wiring, about as much again as the
+cascode gate itself, so the kick at each pulse edge nearly doubled, while the compensation
+devices XKO had been sized on the schematic. The wiring of md and vg moved nothing.
+
+- P's XKO went from 1.1/0.6 to 1.1/3.5 and N's from 1.5/0.3 to 1.5/0.75, each sized by
+  editing the device in the extracted netlist and rerunning `pulse` (tt, then ss_cold and
+  ff_hot). P's XKO no longer fits in the switch row and sits below it, beside XCO; moving it
+  also shortened go to 4.8 fF.
+- The intercept mismatch is now 0.017, 0.043 and 0.0002 mV at tt, ss_cold and ff_hot
+  (`signoff sim signoff/voudac.toml pulse`, extracted core). P is over-compensated at
+  ss_cold (pulses 0.97 ns long) and nearly exact at ff_hot, because the kick grows with
+  VDDA - vg while XKO's charge also falls with its threshold.
+- Short pulses are no longer linear in length: the 1-clock step lies 0.07 to 0.1 mV above
+  the fitted line, and the fit's residual is 0.04 to 0.05 mV rms. This biases the fitted
+  slopes, so the slope mismatch reads 0.19 % at tt where the slopes of the 32- and 64-clock
+  pulses agree within 0.01 %.
+
+## Gain of the extracted core
+
+The extracted core gives S = 1.186 mV a clock at tt against 1.261 on the schematic. Extraction
+adds 387 fF from CAP to VSS, mostly at the edges of the MIM units and where the met4 top plate
+joins them, so the capacitor is 4.8 % larger, and the rest is the mirrors' current. Gain is
+untrimmed and bound by no row; the pulse fit and `conv` both see it.
+
+## Probes into a flat core
+
+`.ic v(xana.xcore.xp.mg)` in the pulse bench became an ngspice syntax error on the extracted
+core. Sign-off renames the nets of a drawn cell placed in the deck itself (xc.xp.mg becomes
+xc.xp_mg in `iout`), but not through a schematic level above it. The pulse bench no longer
+sets the memory gates (the power-on calibration brings them from wherever the operating point
+leaves them, and `startup` covers the rails), and the start-up bench, which writes its own
+decks, renames the probes itself when the netlist holds the core flat.
+
+## N's copy at ss_cold
+
+On the extracted core at ss_cold the 32- and 64-clock pulses of P are 0.29 % stronger than
+N's, against 0.007 % at tt. A saved run showed the cause. When ref ends, P's current is
+missing for about 1.5 clocks while its steering kicks vg, and N's cascode, switched on by
+xfer, pulls XNODE from 0.71 V to 0.32 V. cal_n then joins the memory gate to that node, and
+N's copy recovers with a time constant of about 114 ns, so at the end of CAL_N its gate is
+still rising by 60 uV a clock, about 0.45 mV short of where it would settle.
+
+- A later cal_n (2, 4 and 6 clocks into xfer) left the mismatch at 0.25 to 0.30 %.
+- Moving 12 clocks from CAL_P to CAL_N turned it into -0.69 % at ss_cold and tt, so another
+  error, hidden by the short copy, is as large. Both changes were taken out again.
+- The present timing meets row 2 at every corner (0.06 to 0.20 % from the fit) and the
+  start-up row. The first step of a conversion at ss_cold (64 clocks, N) is 0.12 mV larger
+  than the pulse bench's own 64-clock N step. What keeps P's current from reaching XNODE at
+  once, and the error that the longer copy shows, are still open.
+
+## Makefile on a fresh clone
+
+`make layout` redirected Magic's log into build/ before any target had made the folder, so it
+failed on a fresh clone (found by planting the layout fault in a copy). The target now makes
+build/ first.
 
 ## Operating points by transient fallback
 
