@@ -57,7 +57,7 @@ XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or 
 * KICK COMPENSATION
 * The OUT cascode gate joins vg from VDDA at each up edge and kicks vg by about 0.12 V, which
 * drives md toward VDDA and costs charge through XMM. This channel is released onto vg as up_b falls.
-XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; sized to cancel the up-edge kick at tt on the extracted core, where the wiring of go nearly doubles it; like the kick, its charge grows with VDDA - vg
+XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; sized on the extracted core, where the wiring of go nearly doubles the up-edge kick, to centre the pulse-length error between the sf and fs corners at -40 C
 
 * IREF PARKING
 XRI ri IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage

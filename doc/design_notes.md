@@ -139,14 +139,17 @@ devices XKO had been sized on the schematic. The wiring of md and vg moved nothi
   editing the device in the extracted netlist and rerunning `pulse` (tt, then ss_cold and
   ff_hot). P's XKO no longer fits in the switch row and sits below it, beside XCO; moving it
   also shortened go to 4.8 fF.
-- The intercept mismatch is now 0.017, 0.043 and 0.0002 mV at tt, ss_cold and ff_hot
-  (`signoff sim signoff/voudac.toml pulse`, extracted core). P is over-compensated at
-  ss_cold (pulses 0.97 ns long) and nearly exact at ff_hot, because the kick grows with
-  VDDA - vg while XKO's charge also falls with its threshold.
+- At 1.1/3.5 the first crossings run missed row 3 at sf, 1.71 V, -40 C (0.108 mV): P's
+  pulses came out 1.65 ns long there and 0.31 ns short at fs, 1.71 V, -40 C, a spread of
+  2 ns that a fixed XKO cannot follow. P's XKO is now 1.1/3.15, which centres P's error
+  between the two: the intercept mismatch is 0.008, 0.011, 0.018, 0.060 and 0.066 mV at tt,
+  ss_cold, ff_hot, sf_cold and fs_cold (`signoff sim conditions/voudac.toml pulse`,
+  extracted core). The spread comes from the kick itself, so less wiring on go, not a
+  better XKO, is what would widen this margin.
 - Short pulses are no longer linear in length: the 1-clock step lies 0.07 to 0.1 mV above
   the fitted line, and the fit's residual is 0.04 to 0.05 mV rms. This biases the fitted
-  slopes, so the slope mismatch reads 0.19 % at tt where the slopes of the 32- and 64-clock
-  pulses agree within 0.01 %.
+  slopes, so the slope mismatch reads 0.10 to 0.22 % where the slopes of the 32- and 64-clock
+  pulses agree within 0.01 % at tt.
 
 ## Gain of the extracted core
 
