@@ -14,6 +14,7 @@ def test_limits_of_the_lock():
     rows = crossings.limits()
     assert rows["pulse.slope_mismatch_pct"][:3] == ("slope", None, 0.5)
     assert rows["loop.pm_deg"][1] == 45
+    assert rows["conv.func_errors"][0] == "function"
     assert "model.sndr_db" not in rows
 
 
@@ -30,13 +31,14 @@ def test_table_judges_each_case(tmp_path):
     fake_run(tmp_path, "comp", "fs_cold", "t_dec_ns = garbled\n")
     lines = crossings.table([("cmd", crossings.runs(tmp_path))], crossings.limits())
     text = "\n".join(lines)
-    assert "| sf, 1.71 V, -40 C | pulse.slope_mismatch_pct (slope) | 0.7 % | at most 0.5 | missed |" in text
+    assert "| sf, 1.71 V, -40 C | pulse.slope_mismatch_pct (slope) | 0.7 % | at most 0.5 | missed | 1 |" in text
     assert "pulse.icpt_mismatch_mv (intercept) | 0.01 mV | at most 0.08 | met |" in text
-    assert "tran.code (clipped code) | 3  | 0 to 0 | missed |" in text
+    assert "tran.code (clipped code) | 3 | 0 to 0 | missed |" in text
+    assert "tran.func_errors (own) | 0 | at most 0 | met |" in text
     assert "comp.t_dec_ns (comp_delay) | nan ns | at most 60 | no value |" in text
     assert "comp.errors (comp_errors) | none decisions | at most 0 | no value |" in text
 
 
 def test_missing_group_is_listed(tmp_path):
     missed = crossings.write(tmp_path / "crossings.md", [("cmd", [])], crossings.limits())
-    assert missed == ["| | | | | no run | `cmd` |"]
+    assert missed == ["| | | | | no run | 1 |"]
