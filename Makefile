@@ -55,7 +55,7 @@ pex: layout
 	signoff run signoff/core.toml --only drc,lvs,pex
 
 # WHOLE CONVERTER
-tran: rtl venv
+tran: rtl layout venv
 	$(if $(VIN),,$(error VIN must be given, for example make tran VIN=0.852))
 	$(SIM) tran --at vin=$(VIN) --out build/run/tran-$(CORNER)
 
