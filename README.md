@@ -4,7 +4,7 @@ Voudac is an 8-bit successive-approximation ADC hard block for SKY130, built aro
 single 8 pF MIM capacitor. It converts 0.69 to 1.01 V about VCM = 0.85 V at 80 kS/s for
 about 5.5 uW of analog power. The capacitor holds the sampled input and is also the DAC: a
 P and an N regulated dynamic current mirror charge or discharge it with 0.64 uA through
-pulses of 64 down to 1 clock of 64 MHz, 1.25 mV (1 LSB) per clock.
+pulses of 64 down to 1 clock of 64 MHz, about 1.2 mV (1 LSB) per clock.
 
 One reference current calibrates both mirrors. In every sampling cycle P copies IREF, then
 N copies P's held current through a private node (XNODE), so the up and down steps match
@@ -24,74 +24,112 @@ switch joins to the capacitor moves at a pulse edge.
             |
         [ vcm_cap 2.6 pF ]
 
-  voudac_core = rdcm_p + rdcm_n + samp_tg + dac_cap
+  voudac_core (drawn) = rdcm_p + rdcm_n + samp_tg + dac_cap
   voudac_analog = voudac_core + strongarm + srlatch + vcm_cap + drivers
 ```
 
+The core is drawn (`layout/`, Magic Tcl on the kit's device generators) and every bench of
+rows 1, 2, 3 and 5, and the whole-converter benches, simulate its extracted netlist. The
+mirrors sit under the DAC array, whose VSS bottom plate screens them from CAP; their hold
+capacitors lie in strips on either side.
+
+![voudac_core](doc/core_layout.png)
+![voudac_core below the DAC array](doc/core_devices.png)
+
+The pictures come from `python3 doc/plots/core_layout.py` after `make layout`; the second
+hides met3, the MIM layer and met4.
+
 ## Results
 
-All figures below come from the transistor-level schematic (no layout yet), at the typical
-corner (tt, 1.8 V, 27 C), from `signoff sim signoff/voudac.toml BENCH --corner tt`; the
-mismatch figures are the worst of its 20 fixed-seed samples (`--samples 20`). Rows marked
-pending are listed, with their reasons, in `signoff/pending`. Rows 1, 2, 3 and 5 bind on the
-extracted core, which is not drawn yet, so these schematic figures do not sign them off.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
+(`signoff run signoff/voudac.toml` and `signoff run signoff/core.toml`), at the three corners
+of the specification: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot
+(1.89 V, 85 C, passives low). The view column says what was simulated: *extracted* is the
+drawn core's extracted netlist with the comparator, latch, VCM capacitor and kit buffers from
+their schematics; *schematic* is the blocks' own netlists. The mismatch rows are the worst of
+20 fixed-seed samples at tt. Rows marked pending are listed, with their reasons, in
+`signoff/pending`.
 
-| row | figure | limit | schematic, tt | bench |
-|---|---|---|---|---|
-| 1 | P mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.0065 % | `iout` |
-| 1 | N mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.0007 % | `iout` |
-| 2 | P/N slope mismatch | 0.5 % | 0.010 % | `pulse` |
-| 2 | the same, 20 mismatch samples | 0.5 % | 0.134 % | `pulse` |
-| 3 | P/N intercept mismatch | 0.08 mV | 0.0014 mV | `pulse` |
-| 3 | the same, 20 mismatch samples | 0.08 mV | 0.016 mV | `pulse` |
-| 4 | comparator decision time, +-0.6 mV | 60 ns | 9.4 ns | `comp` |
-| 4 | comparator wrong decisions | 0 | 0 | `comp` |
-| 5 | middle code against the line through the outer two | 1.5 LSB | 0.42 LSB | `conv` |
-| 6 | analog power at 80 kS/s | 12 uW | 5.53 uW | `conv` |
-| 7 | DNL of the model | 0.9 LSB | not built | `model` |
-| | whole converter, function errors | 0 | 0 | `conv` |
-| | least phase margin of every loop | 45 deg | 62.8 deg | `loop` |
-| | slope mismatch of the first conversion after start-up | 0.5 % | 0.045 % (worst of five cases) | `startup` |
+| row | figure | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|---|
+| 1 | P mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.035 % | 0.040 % | 0.034 % | extracted | `iout` |
+| 1 | N mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.029 % | 0.026 % | 0.041 % | extracted | `iout` |
+| 2 | P/N slope mismatch | 0.5 % | 0.156 % | 0.099 % | 0.180 % | extracted | `pulse` |
+| 2 | the same, 20 mismatch samples | 0.5 % | 0.380 % | | | extracted | `pulse` |
+| 3 | P/N intercept mismatch | 0.08 mV | 0.008 mV | 0.011 mV | 0.018 mV | extracted | `pulse` |
+| 3 | the same, 20 mismatch samples | 0.08 mV | 0.059 mV | | | extracted | `pulse` |
+| 4 | comparator decision time, +-0.6 mV | 60 ns | 9.8 ns | 12.5 ns | 8.2 ns | schematic | `comp` |
+| 4 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic | `comp` |
+| 5 | middle code against the line through the outer two | 1.5 LSB | 0.19 LSB | 0.10 LSB | 0.49 LSB | extracted | `conv` |
+| 6 | analog power at 80 kS/s | 12 uW | 5.52 uW | | | extracted | `conv` |
+| 7 | DNL of the model | 0.9 LSB | pending | | | model | `model` |
+| | whole converter, function errors | 0 | 0 | 0 | 0 | extracted | `conv` |
+| | least phase margin of every loop | 45 deg | 66.8 deg | 69.6 deg | 66.6 deg | schematic with extracted wiring | `loop` |
+| | slope mismatch of the first conversion after start-up | 0.5 % | 0.228 % | 0.032 % | 0.268 % | extracted | `startup` |
+| | model against transistors | 1 LSB | pending | | | model | `agree` |
+| | logic bench, reset test, OpenROAD flow | | pending | | | | `logic`, `flow` |
 
-Codes of the three inputs of row 5 (0.745, 0.852 and 0.955 V) are 47, 132 and 213. The
-digital supply draws 0.12 uW beside the analog power. The comparator's noise, from `.noise`
-and therefore an estimate, is 103 uV rms at its input.
+The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS) has no DRC error in KLayout's
+or Magic's rules, matches its schematic in LVS (93 devices, 19 ports) and takes 6,649 um2,
+above the 6,500 um2 target (pending). On the core alone, row 1 gives at most 0.040 % (P)
+and 0.041 % (N) over the three corners.
 
-The same benches at the other two corners of the specification (schematic, `--corner
-ss_cold` and `--corner ff_hot`):
+Codes of the three inputs of row 5 (0.745, 0.852 and 0.955 V) are 43, 133 and 220 at tt, 31,
+133 and 231 at ss_cold, and 54, 133 and 210 at ff_hot: the gain follows the MIM capacitance
+of each corner, and offset and gain are untrimmed. The pulse fit gives S_P = 1.185 and
+S_N = 1.187 mV a clock at tt, and common intercepts of 0.012, 0.028 and 0.002 mV. The digital
+supply draws 0.19 uW beside the analog power at tt. The comparator's trip point is -5.0,
+-4.1 and -6.0 mV, and its noise, from `.noise` and therefore an estimate, 102, 76 and
+129 uV rms at its input.
 
-| figure | tt | ss_cold (1.71 V, -40 C) | ff_hot (1.89 V, 85 C) |
-|---|---|---|---|
-| mirror current over OUT, P / N | 0.0065 / 0.0007 % | 0.0081 / 0.0011 % | 0.0067 / 0.0006 % |
-| slope mismatch | 0.010 % | 0.033 % | 0.047 % |
-| intercept mismatch | 0.0014 mV | 0.0005 mV | 0.000002 mV |
-| comparator decision time | 9.4 ns | 12.0 ns | 7.9 ns |
-| middle code against the line | 0.42 LSB | 0.21 LSB | 0.10 LSB |
-| function errors | 0 | 0 | 1 (pending) |
-| analog power | 5.53 uW | 5.15 uW | 6.06 uW |
-| least phase margin | 62.8 deg | 65.6 deg | 60.5 deg |
-| start-up slope mismatch | 0.045 % | 0.052 % | 0.093 % |
+The phase margins come from the mirrors' schematics, because the loops are broken at nodes
+inside them, with the extracted wiring capacitance of md, vg, mg, XNODE and IREF added to the
+bench. The diode path in CAL_P keeps 68 mV of saturation margin at ff_hot (`loop`).
 
-At ff_hot every decision agrees with one comparator trip point, but one final residue lies
-1.75 mV from the middle of the three against the 1.56 mV that the function figure allows
-(see `doc/design_notes.md`).
+Every step of `conv`'s conversions lies within 0.085, 0.106 and 0.071 mV of the pulse
+bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending,
+`python -m voudac.steps`), because the 1-clock steps lie off the fitted line. Against the
+pulse bench's own step of the same length, every step lies within 0.046 mV at tt and
+0.050 mV at ff_hot, the first included; at ss_cold the first 64-clock N step is 0.12 mV
+larger (see `doc/design_notes.md`).
+
+### Crossings
+
+`make crossings` runs `iout`, `pulse`, `comp` and `loop` once at each crossing of process,
+supply, temperature and passives, the whole converter at ss, 1.71 V, -40 C with 0.955 V,
+`conv` at sf and fs, 1.71 V, -40 C, and `make tran`'s bench at tt with 0.60 and 1.10 V, on
+the extracted core. Its generated table is `doc/crossings.md`. Every row is met at every
+crossing; the closest are the intercept mismatch at fs and sf, 1.71 V, -40 C (0.066 and
+0.060 mV against 0.08 mV). Inputs of 0.60 and 1.10 V give codes 0 and 255 with no function
+error. At ss, 1.71 V, -40 C the sampling gate's on-resistance peaks at 4.8 kOhm over 0.69 to
+1.01 V (`samp`), and the settling error left at the end of sampling is below 0.001 mV from
+either end of the range; CAP then steps by -0.09 mV (at 0.69 V) and +0.05 mV (at 1.01 V) as
+the gate opens.
 
 ## Commands
 
 ```
-make tran CORNER=tt VDD=1.8 TEMP=27 VIN=0.852   # the whole converter on transistors; prints the code
-make test                                       # pytest, then signoff run on every configuration
+make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955   # the whole converter on transistors; prints the code
+make test                                         # pytest, then signoff run on every configuration
 ```
 
-`make tran` runs the sequencer in Icarus through ngspice's `d_cosim`, drives the analog
-blocks through transistor-level sky130_fd_sc_hd buffers, and takes about 3 minutes. Other
-targets run one bench at one corner (`make pulse CORNER=ff`, `make iout`, `make comp`,
-`make loop`, `make conv`, `make startup`), and `make skew` reruns the pulse bench with
-each control path 300 ps late, then 300 ps early, in turn. Results go to `build/run/`.
+Both make their own Python environment (`build/venv`, from `requirements.txt`) and build the
+sequencer and the drawn core first. `make tran` runs the sequencer in Icarus through
+ngspice's `d_cosim`, drives the analog blocks through transistor-level sky130_fd_sc_hd
+buffers, and takes about 5 minutes. CORNER is tt, ss, ff, sf or fs; VDD and TEMP move the
+corner's own supply (logic supply with it) and temperature.
 
-`make test` is what CI runs (`.ci/run`, which first installs the tools and Python packages).
-A whole run of `.ci/run` on a clean clone, with an empty HOME, takes about 21 minutes on
-8 cores. Its last line is SIGNOFF OPEN while rows stand in `signoff/pending`.
+Other targets run one bench at one corner through `signoff sim` on
+`conditions/voudac.toml` (`make pulse CORNER=ff`, `make iout`, `make comp`, `make loop`,
+`make conv`, `make startup`), `make skew` reruns the pulse bench with each control path
+300 ps late, then 300 ps early, in turn, `make layout` writes `build/layout/voudac_core.gds`,
+`make pex` runs DRC, LVS and extraction of the core and leaves
+`build/extracted/voudac_core.spice`, and `make crossings` writes `doc/crossings.md`. Results
+go to `build/run/`.
+
+`make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
+gave the figures above took 24 minutes on 8 cores. Its last line is SIGNOFF OPEN while rows
+stand in `signoff/pending`.
 
 ## Tools
 
@@ -99,23 +137,27 @@ A whole run of `.ci/run` on a clean clone, with an empty HOME, takes about 21 mi
 |---|---|
 | ngspice (with XSPICE and `d_cosim`) | every bench |
 | Icarus Verilog | the sequencer, inside ngspice |
-| SKY130 PDK under `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
+| Magic, Netgen, KLayout | the core's layout, DRC, LVS and extraction (through `signoff`), its picture |
+| SKY130 PDK under `$PDK_ROOT` | device models, generators and sky130_fd_sc_hd cells |
 | Python 3 with numpy, scipy, pytest | fits and measurements in `python/voudac/` |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/voudac.toml` runs every bench at the three corners of the
-specification (tt; ss at 1.71 V and -40 C; ff at 1.89 V and 85 C) and the mismatch samples,
-and holds each figure to its row. Its last line gives the verdict. Only SIGNOFF PASS is
-signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+specification and the mismatch samples, and holds each figure to its row;
+`signoff run signoff/core.toml` signs off the drawn core. The last line of each gives the
+verdict. Only SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`,
+the verdict of `voudac.toml` is SIGNOFF OPEN.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block |
+| `layout/` | one Magic Tcl script a drawn block, and `core.tcl`, which places and wires them |
 | `rtl/` | the sequencer and its `d_cosim` wrapper |
 | `benches/` | ngspice decks, one a bench |
-| `python/voudac/` | pulse fit, conversion and start-up measurements, the make runner |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `tests/` | pytest of the measurements, and planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `python/voudac/` | pulse fit, conversion, step, start-up and crossings measurements |
+| `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
+| `conditions/` | the corners of the make targets and the crossings, outside CI |
+| `tests/` | pytest of the measurements and the Makefile, and planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes, crossings table, layout pictures |
