@@ -57,58 +57,58 @@ foreach x {61.0 62.4 65.6 67.0} {
     vias metal1 metal2 $x 0.9
 }
 foreach x {61.0 62.4 65.6} {
-    rect metal2 [expr {$x - 0.15}] -6.0 [expr {$x + 0.15}] 0.9
+    rect metal2 [expr {$x - 0.15}] -4.0 [expr {$x + 0.15}] 0.9
 }
-wire metal2 0.3 67.0 -3.9 67.0 0.9
-vias metal1 metal2 67.0 -3.9
+wire metal2 0.3 67.0 -2.5 67.0 0.9
+vias metal1 metal2 67.0 -2.5
 
 # RAILS
-rect metal1 5.0 -2.4 108.0 -0.6
-rect metal1 5.0 -4.8 108.0 -3.0
+rect metal1 5.0 -1.6 108.0 -0.6
+rect metal1 5.0 -3.0 108.0 -2.0
 
 # VSS taps of the DAC plate
 vias metal1 metal2 61.75 -0.9
 vias metal1 metal2 66.25 -0.9
 
 # supply pins of the mirrors
-rect metal2 5.715 -1.9 6.915 0.5
-rect metal2 106.0 -1.9 107.0 0.5
+rect metal2 5.715 -1.4 6.915 0.5
+rect metal2 106.0 -1.4 107.0 0.5
 foreach x {6.015 6.615 106.25 106.75} {
-    vias metal1 metal2 $x -1.5
+    vias metal1 metal2 $x -1.1
 }
-rect metal2 16.84 -4.3 18.04 0.5
-rect metal2 72.39 -4.3 73.39 0.5
+rect metal2 16.84 -2.8 18.04 0.5
+rect metal2 72.39 -2.8 73.39 0.5
 foreach x {17.14 17.74 72.64 73.14} {
-    vias metal1 metal2 $x -3.9
+    vias metal1 metal2 $x -2.5
 }
 
 # CONTROL LINES
 foreach {name x} {cal_p_b 1.09 cal_p 3.12 IREF 4.45 ref_b 9.51 ref 11.865
                   xfer 20.11 xfer_b 22.465 up_b 30.185 up 32.115} {
-    rect metal2 [expr {$x - 0.2}] -6.0 [expr {$x + 0.2}] 0.5
-    pin $name metal2 $x -5.9
+    rect metal2 [expr {$x - 0.2}] -4.0 [expr {$x + 0.2}] 0.5
+    pin $name metal2 $x -3.9
 }
 foreach {name x} {dn_b 76.285 dn 78.335 xfer 89.295 xfer_b 93.395 cal_n 102.305 cal_n_b 104.355} {
-    rect metal2 [expr {$x - 0.15}] -6.0 [expr {$x + 0.15}] 0.5
+    rect metal2 [expr {$x - 0.15}] -4.0 [expr {$x + 0.15}] 0.5
     if {$name ni {xfer xfer_b}} {
-        pin $name metal2 $x -5.9
+        pin $name metal2 $x -3.9
     }
 }
 
 # xfer and xfer_b of the two mirrors meet on met3 under the rails
-vias metal2 metal3 20.11 -5.5
-vias metal2 metal3 89.295 -5.5
-wire metal3 0.3 20.11 -5.5 89.295 -5.5
-vias metal2 metal3 22.465 -4.5
-vias metal2 metal3 93.395 -4.5
-wire metal3 0.3 22.465 -4.5 93.395 -4.5
+vias metal2 metal3 20.11 -3.6
+vias metal2 metal3 89.295 -3.6
+wire metal3 0.3 20.11 -3.6 89.295 -3.6
+vias metal2 metal3 22.465 -2.85
+vias metal2 metal3 93.395 -2.85
+wire metal3 0.3 22.465 -2.85 93.395 -2.85
 
 # PORTS
-pin VDDA metal1 10.0 -3.9
-pin VSS metal1 10.0 -1.5
-pin VIN metal2 61.0 -5.9
-pin samp metal2 62.4 -5.9
-pin samp_b metal2 65.6 -5.9
+pin VDDA metal1 10.0 -2.5
+pin VSS metal1 10.0 -1.1
+pin VIN metal2 61.0 -3.9
+pin samp metal2 62.4 -3.9
+pin samp_b metal2 65.6 -3.9
 pin CAP metal2 64.0 2.0
 
 # PROBED NETS

@@ -70,8 +70,8 @@ their schematics; *schematic* is the blocks' own netlists. The mismatch rows are
 | | logic bench, reset test, OpenROAD flow | | pending | | | | `logic`, `flow` |
 
 The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS) has no DRC error in KLayout's
-or Magic's rules, matches its schematic in LVS (93 devices, 19 ports) and takes 6,649 um2,
-above the 6,500 um2 target (pending). On the core alone, row 1 gives at most 0.040 % (P)
+or Magic's rules, matches its schematic in LVS (93 devices, 19 ports) and takes 6,393 um2
+(128 by 50 um), within the 6,500 um2 target. On the core alone, row 1 gives at most 0.040 % (P)
 and 0.041 % (N) over the three corners.
 
 Codes of the three inputs of row 5 (0.745, 0.852 and 0.955 V) are 43, 133 and 220 at tt, 31,

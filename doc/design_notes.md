@@ -190,6 +190,15 @@ still rising by 60 uV a clock, about 0.45 mV short of where it would settle.
 failed on a fresh clone (found by planting the layout fault in a copy). The target now makes
 build/ first.
 
+## Core area
+
+The first assembly of the core took 6,649 um2 against a 6,500 um2 target: 128 um across
+(the DAC array with a hold-capacitor strip on each side) by 52 um, of which 6 um was the
+strip below the array for the supply rails and the two met3 joins of xfer and xfer_b. The
+rails are now 1 um wide and the joins run under them, so the strip is 4 um and the core
+6,393 um2. The mirrors fill about half the height under the array, so the width, set by the
+hold capacitors beside it, is where more area would come from.
+
 ## Operating points by transient fallback
 
 Sign-off notes that the operating points of `iout` and `pulse` converged only through
