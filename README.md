@@ -54,9 +54,9 @@ their schematics; *schematic* is the blocks' own netlists. The mismatch rows are
 |---|---|---|---|---|---|---|---|
 | 1 | P mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.035 % | 0.040 % | 0.034 % | extracted | `iout` |
 | 1 | N mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.029 % | 0.026 % | 0.041 % | extracted | `iout` |
-| 2 | P/N slope mismatch | 0.5 % | 0.156 % | 0.099 % | 0.180 % | extracted | `pulse` |
-| 2 | the same, 20 mismatch samples | 0.5 % | 0.380 % | | | extracted | `pulse` |
-| 3 | P/N intercept mismatch | 0.08 mV | 0.008 mV | 0.011 mV | 0.018 mV | extracted | `pulse` |
+| 2 | P/N slope mismatch | 0.5 % | 0.159 % | 0.097 % | 0.186 % | extracted | `pulse` |
+| 2 | the same, 20 mismatch samples | 0.5 % | 0.387 % | | | extracted | `pulse` |
+| 3 | P/N intercept mismatch | 0.08 mV | 0.007 mV | 0.011 mV | 0.018 mV | extracted | `pulse` |
 | 3 | the same, 20 mismatch samples | 0.08 mV | 0.059 mV | | | extracted | `pulse` |
 | 4 | comparator decision time, +-0.6 mV | 60 ns | 9.8 ns | 12.5 ns | 8.2 ns | schematic | `comp` |
 | 4 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic | `comp` |
@@ -65,7 +65,7 @@ their schematics; *schematic* is the blocks' own netlists. The mismatch rows are
 | 7 | DNL of the model | 0.9 LSB | pending | | | model | `model` |
 | | whole converter, function errors | 0 | 0 | 0 | 0 | extracted | `conv` |
 | | least phase margin of every loop | 45 deg | 66.8 deg | 69.6 deg | 66.6 deg | schematic with extracted wiring | `loop` |
-| | slope mismatch of the first conversion after start-up | 0.5 % | 0.228 % | 0.032 % | 0.268 % | extracted | `startup` |
+| | slope mismatch of the first conversion after start-up | 0.5 % | 0.236 % | 0.048 % | 0.296 % | extracted | `startup` |
 | | model against transistors | 1 LSB | pending | | | model | `agree` |
 | | logic bench, reset test, OpenROAD flow | | pending | | | | `logic`, `flow` |
 
@@ -86,11 +86,11 @@ The phase margins come from the mirrors' schematics, because the loops are broke
 inside them, with the extracted wiring capacitance of md, vg, mg, XNODE and IREF added to the
 bench. The diode path in CAL_P keeps 68 mV of saturation margin at ff_hot (`loop`).
 
-Every step of `conv`'s conversions lies within 0.085, 0.106 and 0.071 mV of the pulse
+Every step of `conv`'s conversions lies within 0.087, 0.102 and 0.073 mV of the pulse
 bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending,
 `python -m voudac.steps`), because the 1-clock steps lie off the fitted line. Against the
-pulse bench's own step of the same length, every step lies within 0.046 mV at tt and
-0.050 mV at ff_hot, the first included; at ss_cold the first 64-clock N step is 0.12 mV
+pulse bench's own step of the same length, every step lies within 0.053 mV at tt and
+0.047 mV at ff_hot, the first included; at ss_cold the first 64-clock N step is 0.12 mV
 larger (see `doc/design_notes.md`).
 
 ### Crossings
