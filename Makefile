@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONDITIONS = conditions/voudac.toml
 AT = $(if $(VDD),--at vdd=$(VDD) --at vddd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
-SIM = signoff sim $(CONDITIONS) --corner $(CORNER) $(AT)
+SIM = signoff sim $(CONDITIONS) --corner $(CORNER) --samples 0 $(AT)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv

@@ -60,9 +60,10 @@ and the run that made each.
      - Blocks as first written
      - The bench models a cascoded NMOS sink that works from 0.5 V. The diode path must
        stay saturated at ff hot.
-     - ``iout`` prints the least V(IREF) over CAL_P and parking, and the diode path's
-       saturation margin. Ran: V(IREF) is at least 0.849 V at ss_cold, and the diode path
-       keeps 68 mV of saturation margin at ff_hot. No amplifier holds the pin.
+     - ``iout`` (extracted core) prints the least V(IREF) over CAL_P and parking, and
+       ``loop`` (mirror schematics) the diode path's saturation margin in CAL_P. Ran in CI:
+       V(IREF) is at least 0.848 V at ss_cold, and the diode path keeps 68 mV of saturation
+       margin at ff_hot. No amplifier holds the pin.
    * - R5
      - One cal_n edge both opened N's hold switch and steered P and N away from XFER.
        150 ps of skew is 0.19 % of slope, and overlap charge adds 0.35 %.
@@ -122,7 +123,7 @@ and the run that made each.
      - CI: ``signoff run signoff/core.toml`` (DRC, LVS, PEX, row 1) and the rows of
        signoff/voudac.toml on the extracted core at every corner. A planted layout slip,
        cal_n routed along N's mg without cal_n_b (tests/faults/cal_n_beside_mg.patch), must
-       fail ``spec:slope``.
+       fail ``spec:slope``; it does in CI (3.2 % at tt when planted by hand).
    * - R11
      - The function figure's second term, final residue within 1.25 LSB of the middle of
        the three, fails an exact search: each final residue lies anywhere within one step
@@ -160,8 +161,9 @@ and the run that made each.
        agreement and three more faults would pass a 2-core machine's 120 minutes.
      - Landing at risk
      - Start-up cases stop when valid first rises (16.6 us, or 20.2 us for the reset case,
-       where they ran to 21.5 us); decks save only the nodes they measure.
-     - The closing note records CI's wall time and the CPU time of each bench.
+       where they ran to 21.5 us). The mismatch samples still run every pulse length.
+     - ``.ci/run`` on a clean clone: 24 minutes on 8 cores and 139 CPU-minutes, measured
+       around the whole run.
    * - R15
      - ``iout`` and ``loop`` read saturation margins through device probes, which the
        extracted netlist renumbers, so every run on the drawn core would be voided.

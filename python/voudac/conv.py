@@ -13,8 +13,6 @@ COLUMNS = ["cap", "vcm", "clkc", "comp", "valid"] + [f"data{bit}" for bit in ran
 LSB = 1.25e-3
 BITS = 8
 ROW5_INPUTS = (0.745, 0.852, 0.955)
-
-
 BAND = 0.6e-3
 RESIDUE_MARGIN = 1.25 * LSB
 

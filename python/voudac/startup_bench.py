@@ -92,12 +92,10 @@ def without(lines, names):
 def flat_nets(lines, netlist):
     """Probes into the core's mirrors by their extracted names where the netlist gives the
     core flat (xcore.xp.mg becomes xcore.xp_mg)."""
-    if netlist is None or not re.search(r"(?im)^\s*\.subckt\s+voudac_core\b", Path(netlist).read_text()):
+    if netlist is None:
         return lines
-    text = Path(netlist).read_text()
-    core = text[re.search(r"(?im)^\s*\.subckt\s+voudac_core\b", text).start():]
-    core = core[:re.search(r"(?im)^\s*\.ends", core).end()]
-    if not re.search(r"\bxp_mg\b", core):
+    core = re.search(r"(?ims)^\s*\.subckt\s+voudac_core\b.*?^\s*\.ends", Path(netlist).read_text())
+    if not core or not re.search(r"\bxp_mg\b", core[0]):
         return lines
     return [re.sub(r"\bxcore\.(x[a-z]+)\.(\w+)", r"xcore.\1_\2", line, flags=re.I) for line in lines]
 

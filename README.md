@@ -64,7 +64,7 @@ their schematics; *schematic* is the blocks' own netlists. The mismatch rows are
 | 6 | analog power at 80 kS/s | 12 uW | 5.52 uW | | | extracted | `conv` |
 | 7 | DNL of the model | 0.9 LSB | pending | | | model | `model` |
 | | whole converter, function errors | 0 | 0 | 0 | 0 | extracted | `conv` |
-| | least phase margin of every loop | 45 deg | 66.8 deg | 69.6 deg | 66.6 deg | schematic with extracted wiring | `loop` |
+| | least phase margin of every loop | 45 deg | 68.3 deg | 71.0 deg | 68.2 deg | schematic with extracted wiring | `loop` |
 | | slope mismatch of the first conversion after start-up | 0.5 % | 0.236 % | 0.048 % | 0.296 % | extracted | `startup` |
 | | model against transistors | 1 LSB | pending | | | model | `agree` |
 | | logic bench, reset test, OpenROAD flow | | pending | | | | `logic`, `flow` |
@@ -84,7 +84,10 @@ supply draws 0.19 uW beside the analog power at tt. The comparator's trip point 
 
 The phase margins come from the mirrors' schematics, because the loops are broken at nodes
 inside them, with the extracted wiring capacitance of md, vg, mg, XNODE and IREF added to the
-bench. The diode path in CAL_P keeps 68 mV of saturation margin at ff_hot (`loop`).
+bench. These margins are from `signoff sim signoff/voudac.toml loop --corner
+tt,ss_cold,ff_hot` after the bench's wiring values were brought up to the last extraction
+(vg of P 19.6 fF where the CI run above still had 16.8 fF, which gave 66.8, 69.6 and
+66.6 deg). The diode path in CAL_P keeps 68 mV of saturation margin at ff_hot.
 
 Every step of `conv`'s conversions lies within 0.087, 0.102 and 0.073 mV of the pulse
 bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending,

@@ -146,8 +146,8 @@ devices XKO had been sized on the schematic. The wiring of md and vg moved nothi
   ss_cold, ff_hot, sf_cold and fs_cold (`signoff sim conditions/voudac.toml pulse`,
   extracted core). The spread comes from the kick itself, so less wiring on go, not a
   better XKO, is what would widen this margin.
-- Short pulses are no longer linear in length: the 1-clock step lies 0.07 to 0.1 mV above
-  the fitted line, and the fit's residual is 0.04 to 0.05 mV rms. This biases the fitted
+- Short pulses are no longer linear in length: the 1-clock step lies up to about 0.1 mV
+  off the fitted line, and the fit's residual is 0.04 to 0.05 mV rms. This biases the fitted
   slopes, so the slope mismatch reads 0.10 to 0.22 % where the slopes of the 32- and 64-clock
   pulses agree within 0.01 % at tt.
 
@@ -155,7 +155,7 @@ devices XKO had been sized on the schematic. The wiring of md and vg moved nothi
 
 The extracted core gives S = 1.186 mV a clock at tt against 1.261 on the schematic. Extraction
 adds 387 fF from CAP to VSS, mostly at the edges of the MIM units and where the met4 top plate
-joins them, so the capacitor is 4.8 % larger, and the rest is the mirrors' current. Gain is
+joins them, so the capacitor is 4.8 % larger; the remaining 1.2 % was not traced. Gain is
 untrimmed and bound by no row; the pulse fit and `conv` both see it.
 
 ## Probes into a flat core
@@ -179,7 +179,7 @@ still rising by 60 uV a clock, about 0.45 mV short of where it would settle.
 - A later cal_n (2, 4 and 6 clocks into xfer) left the mismatch at 0.25 to 0.30 %.
 - Moving 12 clocks from CAL_P to CAL_N turned it into -0.69 % at ss_cold and tt, so another
   error, hidden by the short copy, is as large. Both changes were taken out again.
-- The present timing meets row 2 at every corner (0.06 to 0.20 % from the fit) and the
+- The present timing meets row 2 at every corner (0.10 to 0.19 % from the fit) and the
   start-up row. The first step of a conversion at ss_cold (64 clocks, N) is 0.12 mV larger
   than the pulse bench's own 64-clock N step. What keeps P's current from reaching XNODE at
   once, and the error that the longer copy shows, are still open.
@@ -188,7 +188,11 @@ still rising by 60 uV a clock, about 0.45 mV short of where it would settle.
 
 `make layout` redirected Magic's log into build/ before any target had made the folder, so it
 failed on a fresh clone (found by planting the layout fault in a copy). The target now makes
-build/ first.
+build/ first. A reading of the change before landing found two more slips. `make skew` and
+`make pulse` passed no `--samples 0`, so each would have run the 20 mismatch samples too; the
+make targets now leave them out. The loop bench still carried P's vg wiring from the first
+extraction (16.8 fF against 19.6 fF after XKO moved); with the new values the least phase
+margin went from 66.6 to 68.2 deg.
 
 ## Core area
 
