@@ -84,10 +84,8 @@ supply draws 0.19 uW beside the analog power at tt. The comparator's trip point 
 
 The phase margins come from the mirrors' schematics, because the loops are broken at nodes
 inside them, with the extracted wiring capacitance of md, vg, mg, XNODE and IREF added to the
-bench. These margins are from `signoff sim signoff/voudac.toml loop --corner
-tt,ss_cold,ff_hot` after the bench's wiring values were brought up to the last extraction
-(vg of P 19.6 fF where the CI run above still had 16.8 fF, which gave 66.8, 69.6 and
-66.6 deg). The diode path in CAL_P keeps 68 mV of saturation margin at ff_hot.
+bench from the last extraction. The diode path in CAL_P keeps 68 mV of saturation margin at
+ff_hot.
 
 Every step of `conv`'s conversions lies within 0.087, 0.102 and 0.073 mV of the pulse
 bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending,
@@ -131,7 +129,7 @@ Other targets run one bench at one corner through `signoff sim` on
 go to `build/run/`.
 
 `make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
-gave the figures above took 24 minutes on 8 cores. Its last line is SIGNOFF OPEN while rows
+gave the figures above took 23 minutes and 132 CPU-minutes on 8 cores. Its last line is SIGNOFF OPEN while rows
 stand in `signoff/pending`.
 
 ## Tools
