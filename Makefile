@@ -22,7 +22,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv
 LAYOUT = layout/draw.tcl layout/rdcm_p.tcl layout/rdcm_n.tcl layout/samp_tg.tcl layout/dac_cap.tcl layout/core.tcl
 
-.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings test pytest signoff clean
+.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry logic flow test pytest signoff clean
 
 all: rtl layout
 
@@ -80,6 +80,31 @@ skew: layout venv
 # and the sampling gate at ss; writes doc/crossings.md. Outside CI.
 crossings: rtl layout venv
 	PYTHONPATH=python python -m voudac.crossings --jobs $(JOBS)
+
+# MODEL
+# make fit runs the fit's block benches at CORNER and keeps the model's parameters, each with
+# the run that made it, in build/fit/CORNER.params; make ramp runs the model on them.
+fit: layout venv
+	$(SIM) fit --out build/fit/$(CORNER)
+	cp build/fit/$(CORNER)/spec/fit/*/model.params build/fit/$(CORNER).params
+
+ramp: venv
+	PYTHONPATH=python python -m voudac.ramp build/fit/$(CORNER).params --out build/ramp/$(CORNER)
+
+agree: rtl layout venv
+	$(SIM) agree --out build/run/agree-$(CORNER)
+
+# Inputs of the code transitions about the MSB carry on transistors at tt and ss_cold, outside CI.
+carry: rtl layout venv
+	PYTHONPATH=python python -m voudac.carry --jobs $(JOBS)
+
+# LOGIC
+logic: venv
+	PYTHONPATH=python python -m voudac.logic build/logic
+
+flow: venv
+	bash flow/run.sh
+	PYTHONPATH=python python -m voudac.flow build/flow
 
 # TESTS
 pytest: venv

@@ -12,15 +12,16 @@ Vddd vddd 0 {vddd}
 
 * INP ON THE DAC CAPACITOR
 * Each level is held from 150 ns after one clkc rise to 150 ns after the next, so INP settles
-* for 1.1 us (70 time constants of 2 kOhm and 8 pF) before every decision.
+* for 1.1 us (70 time constants of 2 kOhm and 8 pF) before every decision. The operating point
+* settles the first level, so the first decision comes at 0.2 us.
 Vinp src 0 dc {0.85+vtest} pwl(0 {0.85+vtest+step0}
-+ 1150n {0.85+vtest+step0} 1150.2n {0.85+vtest+step1}
-+ 2400n {0.85+vtest+step1} 2400.2n {0.85+vtest+step2}
-+ 3650n {0.85+vtest+step2} 3650.2n {0.85+vtest+step3}
-+ 4900n {0.85+vtest+step3} 4900.2n {0.85+vtest+step4}
-+ 6150n {0.85+vtest+step4} 6150.2n {0.85+vtest+step5}
-+ 7400n {0.85+vtest+step5} 7400.2n {0.85+vtest+step6}
-+ 8650n {0.85+vtest+step6} 8650.2n {0.85+vtest+step7})
++ 350n {0.85+vtest+step0} 350.2n {0.85+vtest+step1}
++ 1600n {0.85+vtest+step1} 1600.2n {0.85+vtest+step2}
++ 2850n {0.85+vtest+step2} 2850.2n {0.85+vtest+step3}
++ 4100n {0.85+vtest+step3} 4100.2n {0.85+vtest+step4}
++ 5350n {0.85+vtest+step4} 5350.2n {0.85+vtest+step5}
++ 6600n {0.85+vtest+step5} 6600.2n {0.85+vtest+step6}
++ 7850n {0.85+vtest+step6} 7850.2n {0.85+vtest+step7})
 Rinp src cap 2k
 Xcdac cap 0 dac_cap
 Cw_cap cap 0 10f ; estimated wire load
@@ -34,17 +35,17 @@ Xcvcm vcm 0 vcm_cap
 Cw_vcm vcm 0 8f ; estimated wire load
 
 * COMPARATOR CLOCK
-* clkc rises every 1.25 us from 1 us and stays high for 125 ns. The DC value holds it high
+* clkc rises every 1.25 us from 0.2 us and stays high for 125 ns. The DC value holds it high
 * for the .noise operating point only; every transient starts from the PWL value, low.
 Vclk clkl 0 dc {vddd} pwl(0 0
-+ 1000n 0 1000.2n {vddd} 1125n {vddd} 1125.2n 0
-+ 2250n 0 2250.2n {vddd} 2375n {vddd} 2375.2n 0
-+ 3500n 0 3500.2n {vddd} 3625n {vddd} 3625.2n 0
-+ 4750n 0 4750.2n {vddd} 4875n {vddd} 4875.2n 0
-+ 6000n 0 6000.2n {vddd} 6125n {vddd} 6125.2n 0
-+ 7250n 0 7250.2n {vddd} 7375n {vddd} 7375.2n 0
-+ 8500n 0 8500.2n {vddd} 8625n {vddd} 8625.2n 0
-+ 9750n 0 9750.2n {vddd} 9875n {vddd} 9875.2n 0)
++ 200n 0 200.2n {vddd} 325n {vddd} 325.2n 0
++ 1450n 0 1450.2n {vddd} 1575n {vddd} 1575.2n 0
++ 2700n 0 2700.2n {vddd} 2825n {vddd} 2825.2n 0
++ 3950n 0 3950.2n {vddd} 4075n {vddd} 4075.2n 0
++ 5200n 0 5200.2n {vddd} 5325n {vddd} 5325.2n 0
++ 6450n 0 6450.2n {vddd} 6575n {vddd} 6575.2n 0
++ 7700n 0 7700.2n {vddd} 7825n {vddd} 7825.2n 0
++ 8950n 0 8950.2n {vddd} 9075n {vddd} 9075.2n 0)
 Rclk clkl clkc 500
 Xclkc clkc 0 0 vddd vddd clkc_s sky130_fd_sc_hd__buf_2
 Cw_clkc clkc_s 0 4f ; estimated wire load
@@ -67,7 +68,7 @@ set num_threads=1
 * TRIP POINT
 * The trip point moves with the decision before it, so it is found twice, 1.25 us after a
 * +160 mV and after a -160 mV decision, and taken as the middle of the two. Each is a bisection
-* of 15 runs of two decisions between -20 and +20 mV, down to 1.2 uV, after a check of the
+* of 11 runs of two decisions between -20 and +20 mV, down to 20 uV, after a check of the
 * bracket. Values that outlive a run are kept as shell variables, since each run opens a new plot.
 set histories = ( 160m -160m )
 set trips = ( )
@@ -77,30 +78,30 @@ foreach history $histories
   set hi = 20m
   alterparam vtest = $lo
   reset
-  tran 50p 2350n
+  tran 50p 1550n
   let decision = v(outn) - v(outp)
-  meas tran bracket_lo find decision at=2344n
+  meas tran bracket_lo find decision at=1544n
   set bracket_lo = $&bracket_lo
   destroy
   alterparam vtest = $hi
   reset
-  tran 50p 2350n
+  tran 50p 1550n
   let decision = v(outn) - v(outp)
-  meas tran bracket_hi find decision at=2344n
+  meas tran bracket_hi find decision at=1544n
   set bracket_hi = $&bracket_hi
   destroy
   if ($bracket_lo gt 0) or ($bracket_hi lt 0)
     echo Error: the trip point lies outside -20 to +20 mV
     quit 1
   end
-  repeat 15
+  repeat 11
     let middle = (($lo) + ($hi))/2
     set middle = $&middle
     alterparam vtest = $middle
     reset
-    tran 50p 2350n
+    tran 50p 1550n
     let decision = v(outn) - v(outp)
-    meas tran probe find decision at=2344n
+    meas tran probe find decision at=1544n
     if probe gt 0
       set hi = $middle
     else
@@ -118,7 +119,7 @@ let hysteresis_mv = hysteresis*1e3
 set hysteresis_mv = $&hysteresis_mv
 
 * FOUR CASES
-* Decisions 0 to 7 at 1.00, 2.25, ... 9.75 us: +160, +0.6, -160, +0.6, +160, -0.6, -160, -0.6 mV
+* Decisions 0 to 7 at 0.20, 1.45, ... 8.95 us: +160, +0.6, -160, +0.6, +160, -0.6, -160, -0.6 mV
 * about the trip point. The small ones are 1, 3, 5 and 7, and Q toggles only in 3 and 5.
 alterparam vtest = $trip
 alterparam step0 = 160m
@@ -130,27 +131,27 @@ alterparam step5 = -0.6m
 alterparam step6 = -160m
 alterparam step7 = -0.6m
 reset
-tran 50p 12900n
+tran 50p 12600n
 let half = v(vdda)[0]/2
 let half_clock = v(vddd)[0]/2
 let low_side = (v(outp) + v(outn) - abs(v(outp) - v(outn)))/2
 let high_side = (v(outp) + v(outn) + abs(v(outp) - v(outn)))/2
 let decision = v(outn) - v(outp)
 
-meas tran clk1 when v(clkc_s)=$&half_clock rise=1 from=2240n to=2260n
-meas tran clk3 when v(clkc_s)=$&half_clock rise=1 from=4740n to=4760n
-meas tran clk5 when v(clkc_s)=$&half_clock rise=1 from=7240n to=7260n
-meas tran clk7 when v(clkc_s)=$&half_clock rise=1 from=9740n to=9760n
-meas tran out1 when low_side=$&half fall=1 from=2250n to=2344n
-meas tran out3 when low_side=$&half fall=1 from=4750n to=4844n
-meas tran out5 when low_side=$&half fall=1 from=7250n to=7344n
-meas tran out7 when low_side=$&half fall=1 from=9750n to=9844n
-meas tran q3 when v(q)=$&half rise=1 from=4750n to=4844n
-meas tran q5 when v(q)=$&half fall=1 from=7250n to=7344n
-meas tran dip1 min_at high_side from=2250n to=2340n
-meas tran dip3 min_at high_side from=4750n to=4840n
-meas tran dip5 min_at high_side from=7250n to=7340n
-meas tran dip7 min_at high_side from=9750n to=9840n
+meas tran clk1 when v(clkc_s)=$&half_clock rise=1 from=1440n to=1460n
+meas tran clk3 when v(clkc_s)=$&half_clock rise=1 from=3940n to=3960n
+meas tran clk5 when v(clkc_s)=$&half_clock rise=1 from=6440n to=6460n
+meas tran clk7 when v(clkc_s)=$&half_clock rise=1 from=8940n to=8960n
+meas tran out1 when low_side=$&half fall=1 from=1450n to=1544n
+meas tran out3 when low_side=$&half fall=1 from=3950n to=4044n
+meas tran out5 when low_side=$&half fall=1 from=6450n to=6544n
+meas tran out7 when low_side=$&half fall=1 from=8950n to=9044n
+meas tran q3 when v(q)=$&half rise=1 from=3950n to=4044n
+meas tran q5 when v(q)=$&half fall=1 from=6450n to=6544n
+meas tran dip1 min_at high_side from=1450n to=1540n
+meas tran dip3 min_at high_side from=3950n to=4040n
+meas tran dip5 min_at high_side from=6450n to=6540n
+meas tran dip7 min_at high_side from=8950n to=9040n
 
 * Where Q keeps its state, its time is that of the StrongARM output plus the latch delay seen
 * when the same small decision toggles Q.
@@ -163,22 +164,22 @@ let t_dec_ns = vecmax(cases)*1e9
 
 * Q, comp and the StrongARM outputs must agree with the sign at the read, 94 ns after clkc, and
 * Q must still hold it 10 ns before the next clkc
-meas tran read_q1 find v(q) at=2344n
-meas tran read_q3 find v(q) at=4844n
-meas tran read_q5 find v(q) at=7344n
-meas tran read_q7 find v(q) at=9844n
-meas tran read_comp1 find v(comp) at=2344n
-meas tran read_comp3 find v(comp) at=4844n
-meas tran read_comp5 find v(comp) at=7344n
-meas tran read_comp7 find v(comp) at=9844n
-meas tran read_d1 find decision at=2344n
-meas tran read_d3 find decision at=4844n
-meas tran read_d5 find decision at=7344n
-meas tran read_d7 find decision at=9844n
-meas tran hold_q1 find v(q) at=3490n
-meas tran hold_q3 find v(q) at=5990n
-meas tran hold_q5 find v(q) at=8490n
-meas tran hold_q7 find v(q) at=10990n
+meas tran read_q1 find v(q) at=1544n
+meas tran read_q3 find v(q) at=4044n
+meas tran read_q5 find v(q) at=6544n
+meas tran read_q7 find v(q) at=9044n
+meas tran read_comp1 find v(comp) at=1544n
+meas tran read_comp3 find v(comp) at=4044n
+meas tran read_comp5 find v(comp) at=6544n
+meas tran read_comp7 find v(comp) at=9044n
+meas tran read_d1 find decision at=1544n
+meas tran read_d3 find decision at=4044n
+meas tran read_d5 find decision at=6544n
+meas tran read_d7 find decision at=9044n
+meas tran hold_q1 find v(q) at=2690n
+meas tran hold_q3 find v(q) at=5190n
+meas tran hold_q5 find v(q) at=7690n
+meas tran hold_q7 find v(q) at=10190n
 let wrong = vector(4)
 let wrong[0] = (read_q1 lt half) or (read_comp1 lt half_clock) or (read_d1 lt half) or (hold_q1 lt half)
 let wrong[1] = (read_q3 lt half) or (read_comp3 lt half_clock) or (read_d3 lt half) or (hold_q3 lt half)
@@ -187,10 +188,10 @@ let wrong[3] = (read_q7 gt half) or (read_comp7 gt half_clock) or (read_d7 gt -h
 let errors = wrong[0] + wrong[1] + wrong[2] + wrong[3]
 
 * the 160 mV decisions put INP near the ends of its range, 0.69 and 1.01 V
-meas tran read_q0 find v(q) at=1094n
-meas tran read_q2 find v(q) at=3594n
-meas tran read_q4 find v(q) at=6094n
-meas tran read_q6 find v(q) at=8594n
+meas tran read_q0 find v(q) at=294n
+meas tran read_q2 find v(q) at=2794n
+meas tran read_q4 find v(q) at=5294n
+meas tran read_q6 find v(q) at=7794n
 let wrong_range = vector(4)
 let wrong_range[0] = read_q0 lt half
 let wrong_range[1] = read_q2 gt half
@@ -200,8 +201,8 @@ let range_errors = wrong_range[0] + wrong_range[1] + wrong_range[2] + wrong_rang
 
 * VDDA CURRENT
 * one conversion, 12.5 us with eight decisions, and idle from 2.5 us after the last one
-meas tran i_conversion avg i(vdda) from=400n to=12900n
-meas tran i_idle avg i(vdda) from=12400n to=12900n
+meas tran i_conversion avg i(vdda) from=100n to=12600n
+meas tran i_idle avg i(vdda) from=12100n to=12600n
 let i_vdda_ua = -i_conversion*1e6
 let i_idle_na = -i_idle*1e9
 

@@ -22,7 +22,8 @@ aseq [clk_d rst_n_d comp_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_
 .control
 save v(xconv.xana.cap) v(xconv.vcm) v(xconv.clkc) v(xconv.comp) v(xconv.valid) v(xconv.data0)
 + v(xconv.data1) v(xconv.data2) v(xconv.data3) v(xconv.data4) v(xconv.data5) v(xconv.data6)
-+ v(xconv.data7) v(vdda) v(vddd) i(vdda) i(vddd)
++ v(xconv.data7) v(vdda) v(vddd) i(vdda) i(vddd) v(xconv.samp) v(xconv.ref) v(xconv.cal_p)
++ v(xconv.xfer) v(xconv.cal_n) v(xconv.up) v(xconv.dn)
 tran 1n 41.9u
 
 * POWER OVER THE LAST TWO CONVERSIONS
@@ -40,5 +41,8 @@ set wr_vecnames
 wrdata conv.dat v(xconv.xana.cap) v(xconv.vcm) v(xconv.clkc) v(xconv.comp) v(xconv.valid)
 + v(xconv.data0) v(xconv.data1) v(xconv.data2) v(xconv.data3) v(xconv.data4) v(xconv.data5)
 + v(xconv.data6) v(xconv.data7)
+* the controls at the analog block, for the datasheet's timing diagram
+wrdata timing.dat v(xconv.samp) v(xconv.ref) v(xconv.cal_p) v(xconv.xfer) v(xconv.cal_n) v(xconv.up)
++ v(xconv.dn)
 .endc
 .end

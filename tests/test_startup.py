@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from synthetic import CLOCK, CYCLE, build
-from voudac import startup, startup_bench, waves
+from voudac import decks, startup, startup_bench, waves
 from voudac.conv import COLUMNS
 from voudac.logs import MeasurementError
 
@@ -91,11 +91,11 @@ def test_worst_of_runs_and_missing_input(tmp_path, capsys):
 def test_supplied_cells_are_left_out(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".SUBCKT rdcm_p A B\nM1 A B 0 0 n\n.ends\n.subckt dac_cap CAP VSS\n.ends dac_cap\n")
-    supplied = startup_bench.subcircuits(netlist)
+    supplied = decks.subcircuits(netlist)
     assert supplied == {"rdcm_p", "dac_cap"}
     deck = ["title", ".subckt RDCM_P a b", "m1 a b 0 0 n", ".ends rdcm_p",
             ".subckt voudac_core a b", "xp a b rdcm_p", ".ends", "v1 a 0 1"]
-    assert startup_bench.without(deck, supplied) == ["title", ".subckt voudac_core a b", "xp a b rdcm_p", ".ends", "v1 a 0 1"]
+    assert decks.without(deck, supplied) == ["title", ".subckt voudac_core a b", "xp a b rdcm_p", ".ends", "v1 a 0 1"]
 
 
 def test_missing_case_fails(tmp_path):
@@ -106,19 +106,19 @@ def test_missing_case_fails(tmp_path):
 def test_log_errors():
     log = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
           "Note: True gmin stepping completed\nvp1 = 0.77\n"
-    assert startup_bench.log_errors(log) == []
-    assert startup_bench.log_errors(log + "Error: no such vector v(cap)\n") == ["Error: no such vector v(cap)"]
-    assert startup_bench.log_errors("doAnalyses: TRAN:  Timestep too small\n")
-    assert startup_bench.log_errors("meas tran vp1 = failed\n")
+    assert decks.log_errors(log) == []
+    assert decks.log_errors(log + "Error: no such vector v(cap)\n") == ["Error: no such vector v(cap)"]
+    assert decks.log_errors("doAnalyses: TRAN:  Timestep too small\n")
+    assert decks.log_errors("meas tran vp1 = failed\n")
 
 
 def test_probes_follow_a_flat_core(tmp_path):
     lines = [".ic v(xconv.xana.xcore.xp.mg)=0 v(xconv.xana.xcore.xn.mg)=1", "save v(xconv.xana.cap)"]
     flat = tmp_path / "flat.spice"
     flat.write_text(".subckt voudac_core VDDA VSS\nX0 xp_mg a VDDA VDDA p\n.ends\n")
-    assert startup_bench.flat_nets(lines, flat) == [
+    assert decks.flat_nets(lines, flat) == [
         ".ic v(xconv.xana.xcore.xp_mg)=0 v(xconv.xana.xcore.xn_mg)=1", "save v(xconv.xana.cap)"]
     hierarchical = tmp_path / "schematic.spice"
     hierarchical.write_text(".subckt voudac_core VDDA VSS\nxp VDDA VSS rdcm_p\n.ends\n")
-    assert startup_bench.flat_nets(lines, hierarchical) == lines
-    assert startup_bench.flat_nets(lines, None) == lines
+    assert decks.flat_nets(lines, hierarchical) == lines
+    assert decks.flat_nets(lines, None) == lines
