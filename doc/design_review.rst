@@ -154,8 +154,11 @@ and the run that made each.
      - The planted circuit fault that must move a model figure was a dump tied to a rail,
        which this design cannot make: no node joined to CAP moves at a steering edge.
      - Planted fault not catchable
-     - A slip this design can make, checked to move ``dnl`` past 0.9 LSB.
-     - Waits for the model; listed in signoff/pending.
+     - tests/faults/hold_dummy_on_cal_n.patch drives the dummy beside N's hold switch from
+       cal_n instead of cal_n_b, in the core's netlist and its layout script alike (build
+       ``make layout``). By hand at tt the fit gave S_N 1.8 % below S_P and the model 1.30 LSB
+       of DNL (0.17 LSB without the slip).
+     - The ``[[fault]]`` fails ``spec:dnl`` in every CI run.
    * - R14
      - CI took 21 minutes on 8 cores, up to 170 CPU-minutes. The extracted core, the model,
        agreement and three more faults would pass a 2-core machine's 120 minutes.

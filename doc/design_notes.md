@@ -184,6 +184,28 @@ still rising by 60 uV a clock, about 0.45 mV short of where it would settle.
   than the pulse bench's own 64-clock N step. What keeps P's current from reaching XNODE at
   once, and the error that the longer copy shows, are still open.
 
+## Short pulses off the fitted line
+
+The steps of the pulse bench lie off S*T + B by up to 0.085 mV (P, 1 clock) and 0.060 mV (N,
+1 clock) at tt on the extracted core; 4 to 16 clocks lie 0.02 to 0.04 mV below the line. So
+no step of `conv` can lie within 0.05 mV of the fitted line, whatever the in-situ error. We
+scaled each mirror's kick compensation (XKO) in a copy of the extracted netlist at tt:
+
+| XKO width | worst P residual | worst N residual | B_P | B_N |
+|---|---|---|---|---|
+| as drawn (P 1.1 um, N 1.5 um) | 0.085 mV | 0.060 mV | +0.008 mV | +0.016 mV |
+| 0.7 times | 0.004 mV | 0.085 mV | -0.048 mV | +0.048 mV |
+| 1.3 times | 0.165 mV | 0.035 mV | +0.082 mV | -0.013 mV |
+
+XKO sets both the intercept and the shape of a short pulse, because the regulation loop's
+response to the kick is not over within one clock. P's steps are linear with 0.7 times its
+XKO and N's nearly so with 1.3 times, which would leave the intercept mismatch at 0.035 mV
+but the common intercept at -0.030 mV (against +0.012 mV), so the model's DNL would lose
+about 0.1 LSB at tt. It would not mend ss_cold, where N's first 64-clock step is 0.12 mV
+larger than in the pulse bench (N's copy at ss_cold). The sizes stay as drawn, centred for
+row 3 between sf and fs at 1.71 V, -40 C. This is the third recorded attempt on the step
+comparison, after the later cal_n and the longer CAL_N, and it stays pending.
+
 ## Makefile on a fresh clone
 
 `make layout` redirected Magic's log into build/ before any target had made the folder, so it
@@ -209,3 +231,31 @@ Sign-off notes that the operating points of `iout` and `pulse` converged only th
 ngspice's transient fallback, so a floating node may start anywhere. Both benches run a
 power-on calibration in the transient before they measure, and take no figure from the
 operating point.
+
+## Model fit and its block runs
+
+The model bench runs three decks side by side at each corner: `benches/fit.sp` (one
+calibration, then P and N pulses of 64, 16, 4 and 1 clocks in turn, the comparator clocked in
+every cycle), `benches/trip.sp` (the comparator's trip point and `.noise` estimate) and the
+sampling bench. At tt the fit deck's slopes agree with the pulse bench's within 0.02 %
+(1.18527 and 1.18680 against 1.18518 and 1.18707 mV a clock) in 67 s instead of 115 s; its
+intercepts are 0.008 mV higher, because four lengths weigh the 1-clock step more.
+
+- The droop term reads 0 at every corner run so far: CAP moves less than the solver's
+  voltage tolerance (0.1 uV) in the 60 clocks before the first decision. The model keeps the
+  term, at 0. The sampling bench's settling error is likewise below its resolution.
+- The first run of the model bench failed after its decks: sign-off leaves SIGNOFF_SEED empty
+  at nominal, and the model's noise seed was read from it as a number. The seed is now 1
+  unless sign-off sets one.
+- The comparator's trip search first waited 1 us before its first decision, although the
+  operating point already settles every node. `trip.sp` and `comp.sp` now decide first at
+  0.2 us, and `comp.sp` bisects 11 times instead of 15 (20 uV): `comp` at tt took 2 min 28 s
+  instead of 4 min 41 s and printed 9.785 ns, -4.971 mV and 101.6 uV against 9.79 ns,
+  -4.975 mV and 101.6 uV.
+
+## Planted fault that moves the DNL
+
+The dummy beside N's hold switch, driven from cal_n instead of cal_n_b, adds its charge to
+the switch's at hold instead of taking it back. Run by hand at tt (model bench on the patched
+copy, layout rebuilt), S_N fell to 1.16445 mV a clock against S_P 1.18528 (1.8 %), and the
+model gave 1.30 LSB of DNL and 1.28 LSB of INL, against 0.17 and 0.14 LSB without the slip.
