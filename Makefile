@@ -22,7 +22,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv
 LAYOUT = layout/draw.tcl layout/rdcm_p.tcl layout/rdcm_n.tcl layout/samp_tg.tcl layout/dac_cap.tcl layout/core.tcl
 
-.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry logic flow test pytest signoff clean
+.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry logic flow tdec plots datasheet test pytest signoff clean
 
 all: rtl layout
 
@@ -66,7 +66,7 @@ conv startup: rtl layout venv
 pulse iout: layout venv
 	$(SIM) $@ --out build/run/$@-$(CORNER)
 
-comp loop: venv
+comp loop tdec: venv
 	$(SIM) $@ --out build/run/$@-$(CORNER)
 
 # The pulse bench with each control path 300 ps late, then 300 ps early, in turn.
@@ -105,6 +105,22 @@ logic: venv
 flow: venv
 	bash flow/run.sh
 	PYTHONPATH=python python -m voudac.flow build/flow
+
+# DATASHEET
+# doc/*.png from the sign-off run in build/signoff/voudac and from tdec runs at three corners,
+# each tdec run made first where its log is missing; then doc/datasheet.md from the same run
+PLOT_CORNERS = tt ss_cold ff_hot
+PLOTS = transfer linearity spectrum pulse_fit timing tdec
+
+plots: venv
+	for corner in $(PLOT_CORNERS); do \
+		test -s build/run/tdec-$$corner/spec/tdec/$$corner/run.log || \
+			$(MAKE) --no-print-directory tdec CORNER=$$corner || exit 1; \
+	done
+	status=0; for plot in $(PLOTS); do python doc/plots/$$plot.py || status=1; done; exit $$status
+
+datasheet: venv
+	python doc/datasheet.py
 
 # TESTS
 pytest: venv

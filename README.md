@@ -110,37 +110,46 @@ the gate opens.
 ## Commands
 
 ```
-make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955   # the whole converter on transistors; prints the code
+make fit CORNER=tt && make ramp                   # the model fitted from block runs at tt, and its DNL, INL and SNDR
 make test                                         # pytest, then signoff run on every configuration
 ```
 
 Both make their own Python environment (`build/venv`, from `requirements.txt`) and build the
-sequencer and the drawn core first. `make tran` runs the sequencer in Icarus through
-ngspice's `d_cosim`, drives the analog blocks through transistor-level sky130_fd_sc_hd
-buffers, and takes about 5 minutes. CORNER is tt, ss, ff, sf or fs; VDD and TEMP move the
-corner's own supply (logic supply with it) and temperature.
+sequencer and the drawn core first. `make fit` runs the model's three block decks on the
+extracted core at CORNER (about 3 minutes) and keeps the parameters, each with the run that
+made it, in `build/fit/CORNER.params`. `make ramp` runs the real-number model
+(`model/voudac_model.sv`) with the sequencer in Icarus on a code-density ramp of 64 hits a
+code and a coherent sine, and prints `dnl_lsb`, `inl_lsb` and `sndr_db` (about a minute).
+CORNER is tt, ss, ff, sf or fs.
+
+`make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955` converts one input on transistors: the
+sequencer runs in Icarus through ngspice's `d_cosim` and drives the analog blocks through
+transistor-level sky130_fd_sc_hd buffers (about 5 minutes). VDD and TEMP move the corner's
+own supply (logic supply with it) and temperature.
 
 Other targets run one bench at one corner through `signoff sim` on
 `conditions/voudac.toml` (`make pulse CORNER=ff`, `make iout`, `make comp`, `make loop`,
-`make conv`, `make startup`), `make skew` reruns the pulse bench with each control path
-300 ps late, then 300 ps early, in turn, `make layout` writes `build/layout/voudac_core.gds`,
-`make pex` runs DRC, LVS and extraction of the core and leaves
-`build/extracted/voudac_core.spice`, and `make crossings` writes `doc/crossings.md`. Results
-go to `build/run/`.
+`make conv`, `make startup`, `make agree`). `make logic` runs the sequencer's self-checking
+bench, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/` (about
+3 minutes), `make skew` reruns the pulse bench with each control path 300 ps late, then
+300 ps early, in turn, `make layout` writes `build/layout/voudac_core.gds`, `make pex` runs
+DRC, LVS and extraction of the core, `make crossings` writes `doc/crossings.md`, `make carry`
+writes `doc/carry.md` (code widths about the MSB carry on transistors, about an hour on four
+cores) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
 
-`make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
-gave the figures above took 23 minutes and 132 CPU-minutes on 8 cores. Its last line is SIGNOFF OPEN while rows
-stand in `signoff/pending`.
+`make test` is what CI runs (`.ci/run`, which first installs the tools it can).
+Its last line is SIGNOFF OPEN while rows stand in `signoff/pending`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | ngspice (with XSPICE and `d_cosim`) | every bench |
-| Icarus Verilog | the sequencer, inside ngspice |
+| Icarus Verilog | the sequencer, inside ngspice; the model and the logic bench |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), with OpenROAD and Yosys | the sequencer's flow on sky130hd |
 | Magic, Netgen, KLayout | the core's layout, DRC, LVS and extraction (through `signoff`), its picture |
 | SKY130 PDK under `$PDK_ROOT` | device models, generators and sky130_fd_sc_hd cells |
-| Python 3 with numpy, scipy, pytest | fits and measurements in `python/voudac/` |
+| Python 3 with numpy, pytest, matplotlib | fits and measurements in `python/voudac/`, plots |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/voudac.toml` runs every bench at the three corners of the
@@ -156,9 +165,11 @@ the verdict of `voudac.toml` is SIGNOFF OPEN.
 | `ip/` | one hand-written SPICE subcircuit a block |
 | `layout/` | one Magic Tcl script a drawn block, and `core.tcl`, which places and wires them |
 | `rtl/` | the sequencer and its `d_cosim` wrapper |
+| `model/` | the real-number model of the analog part and its conversion harness |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice decks, one a bench |
-| `python/voudac/` | pulse fit, conversion, step, start-up and crossings measurements |
+| `python/voudac/` | pulse fit, conversion, step, start-up, crossings, model fit, DNL/INL/SNDR, logic and flow measurements |
 | `signoff/` | sign-off configurations, the copy of the locked limits, the pending list |
 | `conditions/` | the corners of the make targets and the crossings, outside CI |
 | `tests/` | pytest of the measurements and the Makefile, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossings table, layout pictures |
+| `doc/` | datasheet and its generator, design review table, design notes, crossings and carry tables, plots and their scripts |
