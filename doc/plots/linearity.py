@@ -4,7 +4,6 @@ largest dnl in the sign-off run's spec/values.csv. The run folder defaults to bu
 import argparse
 import csv
 import math
-import io
 import sys
 from pathlib import Path
 
@@ -13,30 +12,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 from voudac import linearity  # noqa: E402
 from voudac.logs import MeasurementError, show  # noqa: E402
+from plotting import save, shown  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "voudac"
 PNG = ROOT / "doc" / "linearity.png"
 AGREE_LSB = 1e-3  # values.csv against the codes, which hold the same figure to 6 digits
-
-
-def save(figure, path):
-    # a 64-colour palette keeps the dense traces well under 80 kB
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def worst_corner(path):

@@ -3,8 +3,6 @@ bench at tt (spec/pulse/tt/run.log), with the lines S*T + B of voudac.pulse and 
 The run folder defaults to build/signoff/voudac."""
 
 import argparse
-import io
-import re
 import sys
 from pathlib import Path
 
@@ -13,41 +11,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 from voudac import pulse  # noqa: E402
 from voudac.logs import MeasurementError, need, read_values, show  # noqa: E402
+from plotting import save, shown, view  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "voudac"
 PNG = ROOT / "doc" / "pulse_fit.png"
 CORNER = "tt"
-
-
-def save(figure, path):
-    # a 64-colour palette keeps the dense traces well under 80 kB
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def view(folder, cell="voudac_core"):
-    """How the bench simulated the cell, from the heading of its cells.spice."""
-    netlist = folder / "cells.spice"
-    if not netlist.is_file():
-        raise MeasurementError(f"{netlist}: no such file, so the view is unknown")
-    text = netlist.read_text(errors="replace")
-    if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
-        raise MeasurementError(f"{netlist}: no subcircuit {cell}")
-    return "extracted core" if re.search(rf"^\*\s*{cell}, extracted", text, re.M) else "schematic core"
 
 
 def steps(log):
@@ -71,7 +46,7 @@ def main(argv=None):
         if np.any(p_steps <= 0) or np.any(n_steps >= 0):
             raise MeasurementError(f"{bench / 'run.log'}: a P step is not positive or an N step not negative")
         found = pulse.figures(p_steps, n_steps)
-        netlist = view(bench)
+        netlist = view(bench, "voudac_core")
     except MeasurementError as error:
         print(f"pulse_fit: {error}", file=sys.stderr)
         return 1

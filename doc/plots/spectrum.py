@@ -3,7 +3,6 @@ in dBFS against frequency at 80 kS/s, with SNDR and SFDR. The run folder default
 build/signoff/voudac."""
 
 import argparse
-import io
 import sys
 from pathlib import Path
 
@@ -12,13 +11,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 from voudac import linearity, ramp  # noqa: E402
 from voudac.logs import MeasurementError, show  # noqa: E402
+from plotting import save, shown  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "voudac"
 PNG = ROOT / "doc" / "spectrum.png"
@@ -26,19 +26,6 @@ CORNER = "tt"
 RATE_KHZ = 80.0  # 800 clocks of 64 MHz a conversion
 FULL_SCALE = 128.0  # amplitude of a full-scale sine in codes
 FLOOR_DBFS = -140.0
-
-
-def save(figure, path):
-    # a 64-colour palette keeps the dense traces well under 80 kB
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def dbfs(codes):

@@ -7,7 +7,6 @@ fills by running
 Other run folders may be given instead; each corner is read from spec/tdec/CORNER/run.log."""
 
 import argparse
-import io
 import re
 import sys
 from pathlib import Path
@@ -17,30 +16,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 from voudac.logs import MeasurementError, need, read_values, show  # noqa: E402
+from plotting import save, shown  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUNS = [ROOT / "build" / "run" / f"tdec-{corner}" for corner in CORNERS]
 PNG = ROOT / "doc" / "tdec.png"
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
-
-
-def save(figure, path):
-    # a 64-colour palette keeps the dense traces well under 80 kB
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def view(folder, cell="strongarm"):

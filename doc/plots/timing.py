@@ -3,8 +3,6 @@ transistors: the controls at the analog block (spec/conv/tt/timing.dat), clkc, c
 (conv.dat) and V(CAP) - V(VCM). The run folder defaults to build/signoff/voudac."""
 
 import argparse
-import io
-import re
 import sys
 from pathlib import Path
 
@@ -13,13 +11,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 from voudac import conv, waves  # noqa: E402
 from voudac.logs import MeasurementError, show  # noqa: E402
+from plotting import save, shown, view  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "voudac"
 PNG = ROOT / "doc" / "timing.png"
@@ -33,30 +32,6 @@ EDGE_SLACK = 50e-9
 VIN = 0.852
 # rows from the top; a pair shares a row, the second drawn thinner
 ROWS = [("samp",), ("ref", "cal_p"), ("xfer", "cal_n"), ("up",), ("dn",), ("clkc",), ("comp",), ("valid",)]
-
-
-def save(figure, path):
-    # a 64-colour palette keeps the dense traces well under 80 kB
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def view(folder, cell="voudac_core"):
-    """How the bench simulated the cell, from the heading of its cells.spice."""
-    netlist = folder / "cells.spice"
-    if not netlist.is_file():
-        raise MeasurementError(f"{netlist}: no such file, so the view is unknown")
-    text = netlist.read_text(errors="replace")
-    if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
-        raise MeasurementError(f"{netlist}: no subcircuit {cell}")
-    return "extracted core" if re.search(rf"^\*\s*{cell}, extracted", text, re.M) else "schematic core"
 
 
 def window(data, control):
@@ -99,7 +74,7 @@ def main(argv=None):
         bench = args.run / "spec" / "conv" / CORNER
         data = waves.read(bench / "conv.dat", conv.COLUMNS)
         control = waves.read(bench / "timing.dat", TIMING)
-        netlist = view(bench)
+        netlist = view(bench, "voudac_core")
         high, traces = window(data, control)
         code = second_code(data)
     except MeasurementError as error:
