@@ -164,9 +164,13 @@ and the run that made each.
        agreement and three more faults would pass a 2-core machine's 120 minutes.
      - Landing at risk
      - Start-up cases stop when valid first rises (16.6 us, or 20.2 us for the reset case,
-       where they ran to 21.5 us). The mismatch samples still run every pulse length.
-     - ``.ci/run`` on a clean clone: 24 minutes on 8 cores and 139 CPU-minutes, measured
-       around the whole run.
+       where they ran to 21.5 us). ``model`` and ``agree`` fit from one short deck of four
+       pulse lengths after one calibration, a trip deck and the sampling bench; ``comp``
+       decides first at 0.2 us and bisects 11 times (2.5 instead of 4.7 minutes a corner).
+       The mismatch samples still run every pulse length.
+     - ``.ci/run`` on a clean clone with the model, agreement, logic, flow and four faults:
+       183 CPU-minutes measured around the whole run (36 minutes on 8 cores beside another
+       job), so about 92 minutes of wall time on 2 cores.
    * - R15
      - ``iout`` and ``loop`` read saturation margins through device probes, which the
        extracted netlist renumbers, so every run on the drawn core would be voided.

@@ -70,7 +70,8 @@ fixed-seed samples at tt; power and the logic rows are held at tt only. The benc
 
 ## Transfer function
 
-Offset and gain are not trimmed. The step of each corner is the mean of the fitted P and N
+Offset and gain are not trimmed, so the full scale moves with the corner and the 0.69 to 1.01 V
+input range of the specification clips at both ends at tt and ss_cold. The step of each corner is the mean of the fitted P and N
 steps a clock, so the gain follows the MIM capacitance of the corner (about +-11 %) and the
 mirror current. The offset is the input of the transition into code 128 against VCM, from the
 comparator's trip point less the sampling gate's step; the unclipped input range runs from the
@@ -102,9 +103,17 @@ The P and N steps against pulse length, and the fit that gives the model its ste
 ### Code widths about the MSB carry
 
 Three codes cannot show a DNL error, so the widths of codes 127 to 129 were also found on
-transistors by bisection and compared with the model's.
+transistors by bisection and compared with the model's (`make carry`, outside CI, run on the
+tree of commit e36bfb1, whose circuits, layout, model and benches equal those of the run above).
 
 {{carry}}
+
+The model places these transitions 0.17 to 0.39 LSB below the transistors' at both corners, and
+the inputs of row 5 lie within 0.02 to 0.12 mV of a model transition at ss_cold and ff_hot, so
+the agreement row reads 1 code there although the two transfer curves lie less than half an LSB
+apart. The model takes each step as S*T + B, while the 1-clock steps of the extracted core lie up
+to 0.085 mV off that line (see the pulse fit), and at ss_cold the first 64-clock N step of a
+conversion is 0.12 mV larger than the fit deck's.
 
 ## Comparator
 

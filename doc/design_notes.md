@@ -241,9 +241,9 @@ sampling bench. At tt the fit deck's slopes agree with the pulse bench's within 
 (1.18527 and 1.18680 against 1.18518 and 1.18707 mV a clock) in 67 s instead of 115 s; its
 intercepts are 0.008 mV higher, because four lengths weigh the 1-clock step more.
 
-- The droop term reads 0 at every corner run so far: CAP moves less than the solver's
-  voltage tolerance (0.1 uV) in the 60 clocks before the first decision. The model keeps the
-  term, at 0. The sampling bench's settling error is likewise below its resolution.
+- The droop term reads 0 at tt and ss_cold, where CAP moves less than the solver's voltage
+  tolerance (0.1 uV) in the 60 clocks before the first decision, and -0.21 mV/ms at ff_hot,
+  3 uV over a conversion. The sampling bench's settling error is below its resolution.
 - The first run of the model bench failed after its decks: sign-off leaves SIGNOFF_SEED empty
   at nominal, and the model's noise seed was read from it as a number. The seed is now 1
   unless sign-off sets one.
