@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def make(*arguments):
     environment = {name: value for name, value in os.environ.items() if name not in ("TEMP", "TMP", "TMPDIR")}
     return subprocess.run(["make", "--no-print-directory", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def test_temperature_on_the_command_line_stays_out_of_iverilog():

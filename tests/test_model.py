@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 from voudac import ramp
@@ -45,6 +46,14 @@ def test_n_steps_longer_than_p_steps_widen_code_128(image, tmp_path):
 def test_intercepts_add_to_each_pulse(image, tmp_path):
     # B_P of +0.5 step on each of seven P pulses lifts the bottom of the range by 3.5 steps
     assert codes(image, tmp_path, [0.85 - 127.5 * STEP + 0.2 * STEP], b_p=0.5 * STEP) == [3]
+
+
+def test_relative_folders_as_make_ramp_gives_them(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    image = ramp.compile_model(Path("build") / "ramp")
+    assert ramp.convert(Path("build") / "ramp" / "model.vvp", [0.85 + 0.5 * STEP], Path("build") / "ramp", "case",
+                        IDEAL) == [128]
+    assert image.is_absolute()
 
 
 def test_a_model_run_that_fails_is_an_error(image, tmp_path):

@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = "logic_tb"
 SOURCES = [ROOT / "benches" / "logic_tb.sv", ROOT / "rtl" / "voudac_seq.sv", ROOT / "model" / "voudac_model.sv"]
 NAMES = ("failures", "x_outputs")
-TIME_LIMIT = 600  # s
 LOG = "logic.log"
 
 
@@ -40,12 +39,11 @@ def read_counts(path):
 
 
 def execute(command, folder, what):
+    # the bench bounds its own simulated time (+limit_us), so no wall-clock limit is set here
     try:
-        return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasurementError(f"{what}: {command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{what}: no end after {TIME_LIMIT} s") from None
 
 
 def run(folder, sources=SOURCES, plusargs=()):

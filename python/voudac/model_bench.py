@@ -30,6 +30,7 @@ def fit_folder(folder):
     fit.write(found, folder / "model.params")
     for name, (value, _) in found.items():
         show(name, value)
+    print("Note: sigma is the comparator's .noise estimate, not a transient figure.")
     return {name: value for name, (value, _) in found.items()}
 
 

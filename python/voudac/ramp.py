@@ -14,7 +14,8 @@ from .logs import MeasurementError, show
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "voudac_seq.sv", ROOT / "model" / "voudac_model.sv", ROOT / "model" / "voudac_run.sv"]
-HITS_PER_CODE = 64
+HITS_PER_CODE = 64             # least mean hits of an inner code
+RAMP_HITS = 68                 # points a mean step, for codes a little narrower than the step
 OVERDRIVE = 1.08               # ramp span against full scale
 SINE_SAMPLES = 4096
 SINE_CYCLES = 67               # prime
@@ -27,6 +28,7 @@ def noise_seed():
 
 
 def compile_model(folder):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
@@ -38,6 +40,7 @@ def compile_model(folder):
 
 def convert(image, inputs, folder, name, params, seed=1):
     """Codes of the model for each input, in order."""
+    image, folder = Path(image).resolve(), Path(folder).resolve()
     source, target = folder / f"{name}.in", folder / f"{name}.codes"
     source.write_text("".join(f"{value:.9f}\n" for value in inputs))
     target.unlink(missing_ok=True)
@@ -65,13 +68,18 @@ def measure(params, folder, seed=1):
     params = {"vcm": 0.85, **params}
     image = compile_model(folder)
     middle, width = full_scale(params)
-    ramp_in = linearity.ramp_inputs(middle - OVERDRIVE * width / 2, middle + OVERDRIVE * width / 2, HITS_PER_CODE)
+    # the span overdrives both ends, so its slices are wider than a code
+    ramp_in = linearity.ramp_inputs(middle - OVERDRIVE * width / 2, middle + OVERDRIVE * width / 2,
+                                    RAMP_HITS * OVERDRIVE)
     sine_in = linearity.sine_inputs(middle, SINE_LEVEL * width / 2, SINE_CYCLES, SINE_SAMPLES)
     with ThreadPoolExecutor(2) as pool:
         ramp_job = pool.submit(convert, image, ramp_in, folder, "ramp", params, seed)
         sine_job = pool.submit(convert, image, sine_in, folder, "sine", params, seed)
         ramp_codes, sine_codes = ramp_job.result(), sine_job.result()
     density = linearity.code_density(ramp_codes)
+    inner = sum(1 for code in ramp_codes if 0 < code < 255) / 254
+    if inner < HITS_PER_CODE:
+        raise MeasurementError(f"the ramp gave {inner:.1f} hits a code, fewer than {HITS_PER_CODE}")
     spectrum = linearity.sndr(sine_codes, SINE_CYCLES)
     return density, spectrum
 
