@@ -259,3 +259,13 @@ The dummy beside N's hold switch, driven from cal_n instead of cal_n_b, adds its
 the switch's at hold instead of taking it back. Run by hand at tt (model bench on the patched
 copy, layout rebuilt), S_N fell to 1.16445 mV a clock against S_P 1.18528 (1.8 %), and the
 model gave 1.30 LSB of DNL and 1.28 LSB of INL, against 0.17 and 0.14 LSB without the slip.
+
+## Ramp hits and make ramp on a fresh clone
+
+The first ramp spread 64 points a step over a span 8 % wider than full scale, so an inner code
+got about 59 hits. The ramp now takes 68 points a mean step, and `voudac.ramp` fails when the
+inner codes average fewer than 64 (they average about 67). `make fit CORNER=tt && make ramp` on
+a fresh clone then failed at the ramp: `--out build/ramp/tt` is relative, and Icarus ran inside
+that folder with the model's image named by the same relative path. The command benches hid it,
+because sign-off hands them an absolute folder. Both paths are now made absolute, and
+tests/test_model.py runs the model from relative folders.
