@@ -169,8 +169,8 @@ and the run that made each.
        decides first at 0.2 us and bisects 11 times (2.5 instead of 4.7 minutes a corner).
        The mismatch samples still run every pulse length.
      - ``.ci/run`` on a clean clone with the model, agreement, logic, flow and four faults:
-       183 CPU-minutes measured around the whole run (36 minutes on 8 cores beside another
-       job), so about 92 minutes of wall time on 2 cores.
+       174 CPU-minutes measured around the whole run (29 minutes on 8 cores), so about
+       90 minutes of wall time on 2 cores.
    * - R15
      - ``iout`` and ``loop`` read saturation margins through device probes, which the
        extracted netlist renumbers, so every run on the drawn core would be voided.

@@ -49,7 +49,7 @@ of the specification: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) a
 drawn core's extracted netlist with the comparator, latch, VCM capacitor and kit buffers from
 their schematics; *schematic* is the blocks' own netlists; *model* is the real-number model
 in Icarus, fitted at the same corner from block runs on the extracted core. The mismatch rows are the worst of
-20 fixed-seed samples at tt. The run was made at commit 247bf36; `signoff run` gave SIGNOFF PASS
+20 fixed-seed samples at tt. The run was made at commit e1d87d0; `signoff run` gave SIGNOFF PASS
 for both configurations, and each of the four planted faults (swapped comparator inputs, cal_n
 routed beside N's hold node, N's hold dummy on cal_n, N's hold released with its steering)
 failed its row.
@@ -66,7 +66,7 @@ failed its row.
 | 4 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic | `comp` |
 | 5 | middle code against the line through the outer two | 1.5 LSB | 0.19 LSB | 0.10 LSB | 0.49 LSB | extracted | `conv` |
 | 6 | analog power at 80 kS/s | 12 uW | 5.52 uW | | | extracted | `conv` |
-| 7 | DNL of the model | 0.9 LSB | 0.17 LSB | 0.35 LSB | 0.20 LSB | model | `model` |
+| 7 | DNL of the model | 0.9 LSB | 0.16 LSB | 0.34 LSB | 0.15 LSB | model | `model` |
 | 7 | SNDR of the model (stretch) | 48 dB | 49.3 dB | 49.5 dB | 49.2 dB | model | `model` |
 | | whole converter, function errors | 0 | 0 | 0 | 0 | extracted | `conv` |
 | | least phase margin of every loop | 45 deg | 68.3 deg | 71.0 deg | 68.2 deg | schematic with extracted wiring | `loop` |
@@ -166,8 +166,7 @@ writes `doc/carry.md` (code widths about the MSB carry on transistors, about an 
 cores) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
 
 `make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
-gave the figures above took 35 min 44 s and 183 CPU-minutes on 8 cores, beside another job of
-four ngspice runs. Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.
+gave the figures above took 29 min 23 s and 174 CPU-minutes on 8 cores. Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.
 
 ## Tools
 

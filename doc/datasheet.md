@@ -9,7 +9,7 @@ CAP through pulses of 64 down to 1 clock of 64 MHz. A StrongARM comparator decid
 VCM once a cycle, and a sequencer in sky130_fd_sc_hd cells runs the search and presents the code.
 The analog part draws about 5.5 uW from VDDA at typical.
 
-The figures below come from `signoff run signoff/voudac.toml` at commit 247bf36, on the clean clone named in the README. Each row's view
+The figures below come from `signoff run signoff/voudac.toml` at commit e1d87d0, on the clean clone named in the README. Each row's view
 says what was simulated: *extracted* is the drawn core's extracted netlist (capacitance) with the
 comparator, latch, VCM capacitor and kit buffers from their schematics, *schematic* is the
 blocks' own netlists, *model* is the real-number model in Icarus with parameters fitted from
@@ -78,7 +78,7 @@ fixed-seed samples at tt; power and the logic rows are held at tt only. The benc
 | comparator wrong decisions | <= 0 | 0 | 0 | 0 | decisions | schematic | `comp` |
 | middle code against the line through the outer two | <= 1.5 | 0.186 | 0.0952 | 0.486 | LSB | extracted | `conv` |
 | analog power at 80 kS/s | <= 12 | 5.52 |  |  | uW | extracted | `conv` |
-| largest DNL | <= 0.9 | 0.166 | 0.35 | 0.2 | LSB | model | `model` |
+| largest DNL | <= 0.9 | 0.163 | 0.338 | 0.149 | LSB | model | `model` |
 | SNDR, full-scale sine (stretch) | >= 48 | 49.3 | 49.5 | 49.2 | dB | model | `model` |
 | function errors at tt | <= 0 | 0 |  |  | errors | extracted | `conv` |
 | function errors | <= 0 | 0 | 0 | 0 | errors | extracted | `conv` |

@@ -258,7 +258,8 @@ intercepts are 0.008 mV higher, because four lengths weigh the 1-clock step more
 The dummy beside N's hold switch, driven from cal_n instead of cal_n_b, adds its charge to
 the switch's at hold instead of taking it back. Run by hand at tt (model bench on the patched
 copy, layout rebuilt), S_N fell to 1.16445 mV a clock against S_P 1.18528 (1.8 %), and the
-model gave 1.30 LSB of DNL and 1.28 LSB of INL, against 0.17 and 0.14 LSB without the slip.
+model gave 1.30 LSB of DNL and 1.28 LSB of INL, against 0.17 and 0.14 LSB without the slip
+(that hand run had the first ramp of about 59 hits a code).
 
 ## Ramp hits and make ramp on a fresh clone
 
