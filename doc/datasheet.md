@@ -119,7 +119,7 @@ The comparator's trip point and noise come from `comp`, and the digital supply's
 
 ## Linearity
 
-DNL and INL come from a code-density ramp of the model with 64 hits a code, and SNDR from a
+DNL and INL come from a code-density ramp of the model with at least 64 hits an inner code, and SNDR from a
 coherent sine of 67 cycles in 4,096 samples at 127/128 of full scale. The comparator noise in
 the model is the `.noise` estimate, drawn from a seeded Gaussian.
 
