@@ -42,7 +42,8 @@ hides met3, the MIM layer and met4.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME
+Every figure of the table and of the paragraphs up to the crossings comes from one run of
+`.ci/run` on a clean clone with an empty HOME
 (`signoff run signoff/voudac.toml` and `signoff run signoff/core.toml`), at the three corners
 of the specification: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot
 (1.89 V, 85 C, passives low). The view column says what was simulated: *extracted* is the
@@ -97,8 +98,9 @@ bench from the last extraction. The diode path in CAL_P keeps 68 mV of saturatio
 ff_hot.
 
 Every step of `conv`'s conversions lies within 0.087, 0.102 and 0.073 mV of the pulse
-bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending,
-`python -m voudac.steps`), because the 1-clock steps lie off the fitted line. Against the
+bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending;
+`python -m voudac.steps` on that run's pulse and conv logs), because the 1-clock steps lie off
+the fitted line. Against the
 pulse bench's own step of the same length, every step lies within 0.053 mV at tt and
 0.047 mV at ff_hot, the first included; at ss_cold the first 64-clock N step is 0.12 mV
 larger (see `doc/design_notes.md`).
@@ -113,7 +115,8 @@ inputs lie within 0.12 mV of a model transition. `make carry` (outside CI) found
 transitions about the MSB carry on transistors at tt and ss_cold: the model's lie 0.17 to
 0.39 LSB lower, and the widths of codes 127 to 129 are 0.99, 1.04 and 1.07 LSB on transistors
 against 1.05, 0.98 and 1.01 in the model at tt, and 1.14, 0.84 and 1.10 against 1.27, 0.68 and
-1.04 at ss_cold (`doc/carry.md`).
+1.04 at ss_cold (`doc/carry.md`, run on the tree of commit e36bfb1, whose circuits, layout,
+model and benches equal those of the CI run).
 
 The sequencer's logic bench checks the nesting of each hold switch, the 320-clock power-on
 calibration with valid low, the pulse lengths and directions, data against the decisions, valid
@@ -127,7 +130,9 @@ sequencer takes 261 cells after synthesis (370 instances with taps and repair bu
 `make crossings` runs `iout`, `pulse`, `comp` and `loop` once at each crossing of process,
 supply, temperature and passives, the whole converter at ss, 1.71 V, -40 C with 0.955 V,
 `conv` at sf and fs, 1.71 V, -40 C, and `make tran`'s bench at tt with 0.60 and 1.10 V, on
-the extracted core. Its generated table is `doc/crossings.md`. Every row is met at every
+the extracted core. Its generated table is `doc/crossings.md`. It was last run on the layout
+before the 4 um supply strip (before commit 072a527) and with the comparator bench's earlier,
+longer runs, and has not been rerun since. In that run every row is met at every
 crossing; the closest are the intercept mismatch at fs and sf, 1.71 V, -40 C (0.066 and
 0.060 mV against 0.08 mV). Inputs of 0.60 and 1.10 V give codes 0 and 255 with no function
 error. At ss, 1.71 V, -40 C the sampling gate's on-resistance peaks at 4.8 kOhm over 0.69 to

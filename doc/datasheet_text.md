@@ -117,6 +117,10 @@ conversion is 0.12 mV larger than the fit deck's.
 
 ## Comparator
 
+Decision time against input, from `make tdec` at the three corners (benches/tdec.sp, outside
+CI, with the comparator, latch and kit buffers from their schematics, which equal those of the
+run above):
+
 ![decision time](tdec.png)
 
 ## Layout

@@ -270,3 +270,10 @@ a fresh clone then failed at the ramp: `--out build/ramp/tt` is relative, and Ic
 that folder with the model's image named by the same relative path. The command benches hid it,
 because sign-off hands them an absolute folder. Both paths are now made absolute, and
 tests/test_model.py runs the model from relative folders.
+
+## Clock period of the model harness
+
+The model's harness first had a timescale of 1 ns/1 ps, so its half period of 7.8125 ns was
+rounded and the clock ran at 15.626 ns (found while the logic bench was written, at 1 ns/1 fs).
+A period error moves nothing in the model, which counts pulses in clocks, but the harness now
+uses 1 ns/1 fs like the logic bench, so both run at 64 MHz exactly.
