@@ -275,5 +275,5 @@ tests/test_model.py runs the model from relative folders.
 
 The model's harness first had a timescale of 1 ns/1 ps, so its half period of 7.8125 ns was
 rounded and the clock ran at 15.626 ns (found while the logic bench was written, at 1 ns/1 fs).
-A period error moves nothing in the model, which counts pulses in clocks, but the harness now
+A period error moves the model only through its droop term, since it counts pulses in clocks, but the harness now
 uses 1 ns/1 fs like the logic bench, so both run at 64 MHz exactly.
