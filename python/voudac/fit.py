@@ -11,7 +11,6 @@ from .logs import MeasurementError, need, read_values
 CLOCK_S = 15.625e-9
 CYCLE_CLOCKS = 80
 V_LOW, V_HIGH = 0.69, 1.01              # the sampling bench's two input levels
-LENGTHS = (1, 4, 16, 64)                # pulse lengths of the fit deck
 
 # model parameter, unit in the file, and what it is
 NAMES = {
@@ -32,9 +31,9 @@ def parameters(pulse_log, trip_log, samp_log):
     """Each parameter with the run that gave it."""
     pulse_log, trip_log, samp_log = Path(pulse_log), Path(trip_log), Path(samp_log)
     values = read_values(pulse_log)
-    p_steps = need(values, [f"dvp{length}" for length in LENGTHS], pulse_log)
-    n_steps = need(values, [f"dvn{length}" for length in LENGTHS], pulse_log)
-    fitted = pulse.figures([1e3 * step for step in p_steps], [1e3 * step for step in n_steps], LENGTHS)
+    p_steps = need(values, [f"dvp{length}" for length in pulse.LENGTHS], pulse_log)
+    n_steps = need(values, [f"dvn{length}" for length in pulse.LENGTHS], pulse_log)
+    fitted = pulse.figures([1e3 * step for step in p_steps], [1e3 * step for step in n_steps], pulse.LENGTHS)
     droop = need(values, ["droop_mv_us"], pulse_log)[0] * 1e-3 / 1e-6
     cycle = droop * CYCLE_CLOCKS * CLOCK_S
 

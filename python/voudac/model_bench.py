@@ -10,7 +10,7 @@ from pathlib import Path
 from . import decks, fit, ramp
 from .logs import MeasurementError, show
 
-FIT_DECKS = {name: decks.ROOT / "benches" / f"{name}.sp" for name in ("fit", "trip", "samp")}
+FIT_DECKS = {"fit": decks.ROOT / "benches" / "pulse.sp"} | {name: decks.ROOT / "benches" / f"{name}.sp" for name in ("trip", "samp")}
 
 
 def run_decks(folder, extra=None):

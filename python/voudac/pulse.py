@@ -7,7 +7,7 @@ import numpy as np
 from .logs import MeasurementError, need, read_values, show
 
 CLOCK_NS = 15.625
-LENGTHS = (1, 2, 4, 8, 16, 32, 64)
+LENGTHS = (1, 4, 16, 64)
 
 
 def fit(lengths, steps_mv):
