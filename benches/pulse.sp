@@ -76,11 +76,11 @@ Rclkc clkc_l clkc 100
 Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp voudac_analog
 
 .csparam tclk={tclk} c1={c1} tend={tend}
-.option reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 gmin=1e-15
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 gmin=1e-15
 .control
 set num_threads=1
 save v(xana.cap)
-tran 50p $&tend 0 1n
+tran 50p $&tend 0 4n
 
 * V(CAP) at clock 70 of cycles 1 to 9, and at clock 10 of cycle 1
 foreach cyc 1 2 3 4 5 6 7 8 9
