@@ -13,10 +13,11 @@ aclk [clk] [clk_d] logic_in
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p
 
 * ONE CONVERTER
-* Each deck feeds the supplies and the sources vin_src and rst_src, and joins the digital
-* ports to the sequencer.
-.subckt converter vdda vddd vin_src rst_src rst_n_d comp_d samp_d ref_d cal_p_d xfer_d cal_n_d
-+ up_d dn_d clkc_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d
+* Each deck feeds the supplies and the sources vin_src, rst_src, en_src and start_src, and
+* joins the digital ports to the sequencer.
+.subckt converter vdda vddd vin_src rst_src en_src start_src rst_n_d comp_d en_d start_d samp_d
++ ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d data7_d data6_d data5_d data4_d data3_d data2_d
++ data1_d data0_d valid_d
 
 Rvin vin_src vin 5k
 Vvcm vcm_src 0 0.85
@@ -27,7 +28,11 @@ Ciref iref 0 0.5p
 
 Rrst rst_src rst_n 100
 Crst rst_n 0 2f
-acomp [rst_n comp] [rst_n_d comp_d] logic_in
+Ren en_src en 100
+Cen en 0 2f
+Rstart start_src start 100
+Cstart start 0 2f
+acomp [rst_n comp en start] [rst_n_d comp_d en_d start_d] logic_in
 
 adrive [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d] [samp_o ref_o cal_p_o xfer_o cal_n_o up_o
 + dn_o clkc_o] logic_out

@@ -23,11 +23,15 @@ Vrst rst_src 0 pwl(0 0 1.505u 0 1.5052u {vddd} 5.005u {vddd} 5.0052u {vddd*(1-re
 * 60 mV under VCM, so that the first pulses are up 64, dn 32 and up 16 at every corner: each
 * direction then has a long pulse after the first decision
 Vvin vin_src 0 0.79
+* en and start held high, following VDDD as it rises
+Ven en_src 0 pwl(0 {vddd*(1-ramp)} 1u {vddd})
+Vstart start_src 0 pwl(0 {vddd*(1-ramp)} 1u {vddd})
 
-xconv vdda vddd vin_src rst_src rst_n_d comp_d samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d converter
+xconv vdda vddd vin_src rst_src en_src start_src rst_n_d comp_d en_d start_d samp_d ref_d cal_p_d
++ xfer_d cal_n_d up_d dn_d clkc_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d
++ valid_d converter
 
-aseq [clk_d rst_n_d comp_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
+aseq [clk_d rst_n_d comp_d en_d start_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/voudac_seq.vvp"]
 

@@ -10,12 +10,16 @@ Vddd vddd 0 {vddd}
 * RST_N rises between clock edges, so the power-on cycle 0 starts at 515.625 ns and the
 * conversion's valid is high from 15.52 us to 16.77 us.
 Vrst rst_src 0 pwl(0 0 505n 0 505.2n {vddd})
+* en and start held high: power-on calibration, then conversions at 80 kS/s
+Ven en_src 0 {vddd}
+Vstart start_src 0 {vddd}
 Vvin vin_src 0 {vin}
 
-xconv vdda vddd vin_src rst_src rst_n_d comp_d samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d converter
+xconv vdda vddd vin_src rst_src en_src start_src rst_n_d comp_d en_d start_d samp_d ref_d cal_p_d
++ xfer_d cal_n_d up_d dn_d clkc_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d
++ valid_d converter
 
-aseq [clk_d rst_n_d comp_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
+aseq [clk_d rst_n_d comp_d en_d start_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up_d dn_d clkc_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/voudac_seq.vvp"]
 

@@ -4,6 +4,7 @@
 
 module voudac_model (
   input  logic clk,
+  input  logic en,
   input  real  vin,
   input  logic samp,
   input  logic ref_on,
@@ -101,9 +102,16 @@ module voudac_model (
   // first decision of a conversion leave the same as any other, so nothing is added here.
   initial comp = 1'b0;
 
-  always @(posedge clkc) begin
-    hold();
-    comp <= cap - vcm - trip + sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6 > 0.0;
-  end
+  always @(posedge clkc)
+    if (en) begin
+      hold();
+      comp <= cap - vcm - trip + sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6 > 0.0;
+    end
+
+  // POWER-DOWN
+  // en low stops the mirrors and the comparator, whose latch rests low. The sequencer holds
+  // every control low meanwhile, so CAP only droops.
+  always @(negedge en)
+    comp <= 1'b0;
 
 endmodule

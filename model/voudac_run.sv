@@ -4,9 +4,12 @@
 
 module voudac_run;
 
-  // CLOCK AND RESET
-  logic clk = 1'b0;
+  // CLOCK, RESET AND MODES
+  // en and start are held high, so the converter runs free at 80 kS/s.
+  logic clk   = 1'b0;
   logic rst_n = 1'b0;
+  logic en    = 1'b1;
+  logic start = 1'b1;
   always #7.8125 clk = ~clk;
   initial #40 rst_n = 1'b1;
 
@@ -15,9 +18,9 @@ module voudac_run;
   logic comp, samp, ref_on, cal_p, xfer, cal_n, up, dn, clkc, valid;
   logic [7:0] data;
 
-  voudac_seq sequencer (.clk, .rst_n, .comp, .samp, .ref_on, .cal_p, .xfer, .cal_n, .up, .dn,
-                        .clkc, .data, .valid);
-  voudac_model analog (.clk, .vin, .samp, .ref_on, .cal_p, .xfer, .cal_n, .up, .dn, .clkc, .comp);
+  voudac_seq sequencer (.clk, .rst_n, .en, .start, .comp, .samp, .ref_on, .cal_p, .xfer, .cal_n, .up,
+                        .dn, .clkc, .data, .valid);
+  voudac_model analog (.clk, .en, .vin, .samp, .ref_on, .cal_p, .xfer, .cal_n, .up, .dn, .clkc, .comp);
 
   // INPUTS AND CODES
   // The next input is set when valid rises, long before the next sampling ends.

@@ -3,14 +3,16 @@
 `timescale 1ns/1ps
 
 module voudac_cosim (
-  input  logic [2:0]  inputs,     // clk rst_n comp
+  input  logic [4:0]  inputs,     // clk rst_n comp en start, as listed in the deck (clk at bit 4)
   output logic [16:0] outputs     // samp ref cal_p xfer cal_n up dn clkc data[7:0] valid
 );
 
   voudac_seq sequencer (
-    .clk    (inputs[2]),
-    .rst_n  (inputs[1]),
-    .comp   (inputs[0]),
+    .clk    (inputs[4]),
+    .rst_n  (inputs[3]),
+    .comp   (inputs[2]),
+    .en     (inputs[1]),
+    .start  (inputs[0]),
     .samp   (outputs[16]),
     .ref_on (outputs[15]),
     .cal_p  (outputs[14]),

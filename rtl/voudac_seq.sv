@@ -3,6 +3,8 @@
 module voudac_seq (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       en,         // low: held as in reset, with or without a clock
+  input  logic       start,      // conversion request, read at every rising edge
   input  logic       comp,
   output logic       samp,
   output logic       ref_on,     // ref: P steered to the IREF pin (ref is a keyword)
@@ -16,26 +18,54 @@ module voudac_seq (
   output logic       valid
 );
 
+  // POWER-DOWN
+  // en low clears every flip-flop at once. Its rise is retimed by two flip-flops, so the rest
+  // leave reset just after a clock edge at whatever phase en rises, and the power-on cycle 0
+  // starts on the third edge.
+  logic enable_meta;
+  logic enable;
+  logic clear_n;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      enable_meta <= 1'b0;
+      enable      <= 1'b0;
+    end else begin
+      enable_meta <= 1'b1;
+      enable      <= enable_meta;
+    end
+  end
+
+  assign clear_n = rst_n && enable;
+
   // COUNTERS
   // After reset the counters rest on the last clock of cycle 9, so the first edge starts
-  // cycle 0.
+  // cycle 0. A cycle 0 goes on to cycle 1 only with a request latched, and repeats otherwise.
   logic [8:0] tick;                    // clock within the cycle
   logic [3:0] cycle;                   // cycle within the conversion
   logic       power_on;                // the first cycle 0 after reset lasts 320 clocks
+  logic       request;                 // start seen since cycle 1 last began
   logic [7:0] decisions;               // latest bit in decisions[0]
 
   logic [8:0] tick_next;
   logic [3:0] cycle_next;
   logic [8:0] last_tick;
+  logic       cycle_end;
+  logic       power_on_next;
 
-  assign last_tick = (cycle == 4'd0 && power_on) ? 9'd319 : 9'd79;
+  assign last_tick     = (cycle == 4'd0 && power_on) ? 9'd319 : 9'd79;
+  assign cycle_end     = tick == last_tick;
+  assign power_on_next = power_on && !(cycle == 4'd0 && cycle_end);
 
   always_comb begin
     tick_next  = tick + 9'd1;
     cycle_next = cycle;
-    if (tick == last_tick) begin
-      tick_next  = 9'd0;
-      cycle_next = (cycle == 4'd9) ? 4'd0 : cycle + 4'd1;
+    if (cycle_end) begin
+      tick_next = 9'd0;
+      if (cycle == 4'd9)
+        cycle_next = 4'd0;
+      else if (cycle != 4'd0 || request)
+        cycle_next = cycle + 4'd1;
     end
   end
 
@@ -48,7 +78,7 @@ module voudac_seq (
   logic       pulse_cycle;
   logic [6:0] width;
 
-  assign long_sample  = power_on && cycle_next == 4'd0;
+  assign long_sample  = power_on_next && cycle_next == 4'd0;
   assign sample_cycle = cycle_next == 4'd0;
   assign search_cycle = cycle_next >= 4'd1 && cycle_next <= 4'd8;
   assign pulse_cycle  = cycle_next >= 4'd2 && cycle_next <= 4'd8;
@@ -80,11 +110,12 @@ module voudac_seq (
 
   // STATE AND OUTPUTS
   // A decision of 1 (CAP above VCM) asks for a dn pulse next.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       tick      <= 9'd79;
       cycle     <= 4'd9;
       power_on  <= 1'b1;
+      request   <= 1'b0;
       decisions <= 8'd0;
       samp      <= 1'b0;
       ref_on    <= 1'b0;
@@ -97,10 +128,15 @@ module voudac_seq (
       data      <= 8'd0;
       valid     <= 1'b0;
     end else begin
-      tick  <= tick_next;
-      cycle <= cycle_next;
-      if (cycle == 4'd0 && cycle_next == 4'd1)
-        power_on <= 1'b0;
+      tick     <= tick_next;
+      cycle    <= cycle_next;
+      power_on <= power_on_next;
+
+      // A request read on the edge that starts cycle 1 is kept for the next conversion.
+      if (start)
+        request <= 1'b1;
+      else if (cycle == 4'd0 && cycle_next == 4'd1)
+        request <= 1'b0;
 
       // comp is read six clocks after clkc rises
       if (search_cycle && tick_next == 9'd78)
