@@ -26,6 +26,12 @@ export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# PINS
+# The last met4 strap runs along the right edge, and its met3 via pads on the rails lie too close
+# to a met3 pin placed there (the router left xfer's pin with three spacing violations), so that
+# edge takes no pin.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

@@ -27,6 +27,8 @@ block runs on the extracted core at the same corner, and *RTL* is the sequencer 
 | IREF | analog | 0.64 uA sink, working for pin voltages of 0.5 V and above; sets the step size |
 | CLK | in | 64 MHz clock, 200 ps edges |
 | RST_N | in | asynchronous reset, active low; a 320-clock calibration follows its release |
+| EN | in | enable; low holds the sequencer as in reset without a clock, and a 320-clock calibration follows its rise |
+| START | in | conversion request, read at each rising CLK edge; held high, conversions run free |
 | DATA[7:0] | out | code of the last conversion, MSB first decided in DATA[7] |
 | VALID | out | high for the 80 clocks in which DATA is new |
 
@@ -44,7 +46,7 @@ block runs on the extracted core at the same corner, and *RTL* is the sequencer 
 
 ## Timing
 
-A conversion takes 10 cycles of 80 clocks (12.5 us), free-running.
+A conversion takes 10 cycles of 80 clocks (12.5 us), free-running with START high.
 
 | cycle | clocks | action |
 |---|---|---|
@@ -57,6 +59,21 @@ After RST_N is released the first cycle 0 lasts 320 clocks: P calibrates for 76 
 158, then the pattern of a normal cycle 0 follows, so the first conversion matches every later
 one. VALID stays low until that first conversion ends. The plot shows the second conversion of
 the `conv` bench at tt (0.852 V) on transistors.
+
+With START low, cycle 0 repeats after each conversion and after the power-on calibration, so
+both mirrors keep calibrating and CAP tracks VIN. A request is START high at a rising CLK edge.
+It is latched until cycle 1 begins, so a pulse of one clock is enough, and requests read in the
+same cycle 0 share one conversion.
+
+| request read | VALID rises after the request |
+|---|---|
+| in a repeated cycle 0 | 641 to 720 clocks |
+| in a conversion (cycles 1 to 9) | at most 1,440 clocks, by the next conversion |
+| in the power-on cycle 0 | 641 to 960 clocks |
+
+EN low clears the sequencer at once, like RST_N, and drops a pending request. The rise of EN
+is retimed by two flip-flops, so the power-on cycle 0 starts at the third rising CLK edge after
+it.
 
 ![one conversion](timing.png)
 

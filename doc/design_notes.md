@@ -277,3 +277,28 @@ The model's harness first had a timescale of 1 ns/1 ps, so its half period of 7.
 rounded and the clock ran at 15.626 ns (found while the logic bench was written, at 1 ns/1 fs).
 A period error moves the model only through its droop term, since it counts pulses in clocks, but the harness now
 uses 1 ns/1 fs like the logic bench, so both run at 64 MHz exactly.
+
+## Start read as a level
+
+Read as a level at the end of each cycle 0, start could not keep the latency. A request at
+clock 81 fell in cycle 1 of a running conversion, its own cycle 0 began at clock 800 and valid
+rose at clock 1,520, and a one-clock request between two reads was lost. The sequencer now latches start at
+every rising edge, and the latch clears as cycle 1 begins. A request read on that same edge is
+kept for the next conversion, so no request is lost. Requests read in one cycle 0 share its
+conversion. The logic bench sends one-clock requests at every clock of an idle cycle 0 and of a
+conversion, and checks that each is served once and in time: 641 to 720 clocks from idle, at
+most 1,440 from a conversion.
+
+A cycle 0 without a request repeats with the normal 80-clock pattern. The power-on flag is
+therefore cleared at the end of the power-on cycle 0, not when cycle 1 begins, otherwise an
+idle converter would rerun the 320-clock pattern.
+
+## en released between clock edges
+
+en is a mode pin that a user toggles with the clock running, and its rise can land anywhere in
+a clock period. Fed straight into the asynchronous clears, a rise close to a clock edge could
+let the tick counter leave reset on one edge and the cycle counter on the next, which gives a
+spurious cycle 9 and a valid with data 0. en therefore clears a two-flip-flop retimer at once,
+and the retimer's output joins rst_n at the clears. Power-down still takes hold with no clock,
+and the power-on cycle 0 starts at the third rising edge after en rises. rst_n keeps its direct
+path, so the locked benches, which release it between clock edges, see the timing of before.
