@@ -531,10 +531,14 @@ module logic_tb;
     checks = checks + 256 + ramp_count;
   endtask
 
-  task automatic finish;
+  task automatic check_all_served;
+    checks = checks + 1;
     if (request_clocks.size() > 0)
       fail($sformatf("%0d requests never served, the first from clock %0d", request_clocks.size(),
                      request_clocks[0]));
+  endtask
+
+  task automatic finish;
     $display("checks = %0d", checks);
     $display("requests = %0d", requests);
     $display("failures = %0d", failures);
@@ -676,6 +680,7 @@ module logic_tb;
     check_count(valids, 2, "conversions after the last power-on calibration");
     #3 start = 1'b0;
     wait_idle_end();
+    check_all_served();
     finish();
   end
 

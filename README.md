@@ -121,9 +121,13 @@ model and benches equal those of the CI run).
 The sequencer's logic bench checks the nesting of each hold switch, the 320-clock power-on
 calibration with valid low, the pulse lengths and directions, data against the decisions, valid
 for one cycle, resets in a conversion and in the calibration, and a ramp that reaches every
-code; 0 failures and no unknown output bit. Through the stock OpenROAD flow on sky130hd the
-sequencer takes 261 cells after synthesis (370 instances with taps and repair buffers) on an
-81 um square die, with no routing DRC or antenna violation.
+code. It also takes en low in a conversion, in the calibration and in an idle cycle 0, and sends
+one-clock requests at every clock of an idle cycle 0 and of a conversion, each of which must be
+served once, within 800 clocks from idle and 1,520 from a conversion. It makes about 5.4 million
+checks with 0 failures and no unknown output bit (`make logic`). Through the stock OpenROAD flow
+on sky130hd the sequencer takes 291 cells after synthesis (396 instances with taps and repair
+buffers) on an 84 um square die, with no routing DRC or antenna violation (`make flow` at
+commit fc7256d).
 
 ### Crossings
 
