@@ -302,3 +302,13 @@ spurious cycle 9 and a valid with data 0. en therefore clears a two-flip-flop re
 and the retimer's output joins rst_n at the clears. Power-down still takes hold with no clock,
 and the power-on cycle 0 starts at the third rising edge after en rises. rst_n keeps its direct
 path, so the locked benches, which release it between clock edges, see the timing of before.
+
+## Sequencer pin beside the edge strap
+
+With en, start and their logic the sequencer grew from 261 to 291 cells, and the detailed
+router of `make flow` stalled on three met3 spacing violations at xfer's pin on the right edge.
+The last met4 power strap runs along that edge (x from 82.0 to 83.6 um), and its via pads on
+the met3 layer lie at every rail, where the pin had landed. The flow now places no pin on the
+right edge (`PLACE_PINS_ARGS` in `flow/config.mk`). The route then ends with no violation,
+and the worst slack is 0.27 ns at the slow corner and 0.17 ns at the fast one, both the removal
+check of the retimed en at the clears.
