@@ -42,12 +42,13 @@ Rxfer xfer_l xfer 100
 Rcaln cal_n_l cal_n 100
 Rup up_l up 100
 Rdn dn_l dn 100
+Ren vddd en 100
 
 * DRIVERS AND CORE
 Xdrv vddd 0 low ref cal_p xfer cal_n up dn low low samp_s samp_sb ref_s ref_sb
-+ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp voudac_drivers
++ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp en en_s en_sb voudac_drivers
 Xc vdda 0 iref vin cap samp_s samp_sb ref_s ref_sb cal_p_s cal_p_sb xfer_s xfer_sb
-+ cal_n_s cal_n_sb up_s up_sb dn_s dn_sb voudac_core
++ cal_n_s cal_n_sb up_s up_sb dn_s dn_sb en_s en_sb voudac_core
 
 * OUT LEVELS
 * plateaus: 0.85, 0.69, 0.77, 0.93, 1.01, V(XNODE) as held in CAL_N, 0.85

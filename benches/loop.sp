@@ -26,9 +26,11 @@ Vup up 0 0
 Vupb up_b 0 {vdd}
 Vdn dn 0 0
 Vdnb dn_b 0 {vdd}
+Ven en 0 {vdd}
+Venb en_b 0 0
 
-Xp vdda 0 iref xnode out ref ref_b cal_p cal_p_b xfer xfer_b up up_b rdcm_p
-Xn vdda 0 xnode out xfer xfer_b cal_n cal_n_b dn dn_b rdcm_n
+Xp vdda 0 iref xnode out ref ref_b cal_p cal_p_b xfer xfer_b up up_b en en_b rdcm_p
+Xn vdda 0 xnode out xfer xfer_b cal_n cal_n_b dn dn_b en en_b rdcm_n
 
 * WIRING OF THE DRAWN CORE
 * The mirrors are simulated from their schematics, since the loops are broken at nodes inside

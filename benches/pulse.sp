@@ -71,9 +71,10 @@ Rcaln cal_n_l cal_n 100
 Rup up_l up 100
 Rdn dn_l dn 100
 Rclkc clkc_l clkc 100
+Ren vddd en 100
 
 * ANALOG BLOCK
-Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp voudac_analog
+Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp en voudac_analog
 
 .csparam tclk={tclk} c1={c1} tend={tend}
 .option reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 gmin=1e-15

@@ -21,15 +21,16 @@ Vsamp samp_l 0 dc {vddd} pwl(0 0 {tclk} 0 {tclk+tedge} {vddd} {79*tclk} {vddd} {
 Rsamp samp_l samp 100
 Itest 0 cap dc 1u pwl(0 0)
 Vlow low 0 0
+Ren vddd en 100
 
 * every mirror steered to its dump, the IREF pin parked
 Biref iref 0 I = 0.64u*tanh(max(v(iref),0)/0.1)
 Riref iref 0 100Meg
 Ciref iref 0 0.5p
 Xdrv vddd 0 samp low low low low low low low low samp_s samp_sb ref_s ref_sb
-+ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp voudac_drivers
++ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp en en_s en_sb voudac_drivers
 Xc vdda 0 iref vin cap samp_s samp_sb ref_s ref_sb cal_p_s cal_p_sb xfer_s xfer_sb
-+ cal_n_s cal_n_sb up_s up_sb dn_s dn_sb voudac_core
++ cal_n_s cal_n_sb up_s up_sb dn_s dn_sb en_s en_sb voudac_core
 
 .ic v(cap)={vhigh}
 .csparam tclk={tclk} vlow={vlow} vhigh={vhigh}

@@ -1,7 +1,7 @@
-.subckt rdcm_p VDDA VSS IREF XNODE OUT ref ref_b cal_p cal_p_b xfer xfer_b up up_b
+.subckt rdcm_p VDDA VSS IREF XNODE OUT ref ref_b cal_p cal_p_b xfer xfer_b up up_b en en_b
 
 * MEMORY
-XMM md mg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W/L 0.5 puts IREF at 0.85 V at ss cold yet leaves XCI saturated at ff hot, long for R_out and matching
+XMM md mg ms VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W/L 0.5 puts IREF at 0.85 V at ss cold yet leaves XCI saturated at ff hot, long for R_out and matching
 XCH mg VDDA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; about 0.2 pF, near 0.3 pF on mg with the gates, against hold injection and droop
 
 * HOLD SWITCH AND DUMMIES
@@ -38,7 +38,7 @@ XGDU3 gd up_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * REGULATION REFERENCE AND BIAS
 XBM sf mg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W/L a tenth of XMM, about 70 nA of bias
-XBF nb mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
+XBF nbs mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
 XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XAT mirrors it twice
 
 * REGULATION AMPLIFIER
@@ -49,8 +49,8 @@ XA3 a1 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=
 XA4 a2 a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XA5 a5 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XA6 vg a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA7 a5 a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
-XA8 vg a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA7 a5 a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
+XA8 vg a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or more in every phase
 
@@ -60,7 +60,7 @@ XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or 
 XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; sized on the extracted core, where the wiring of go nearly doubles the up-edge kick, to centre the pulse-length error between the sf and fs corners at -40 C
 
 * IREF PARKING
-XRI ri IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage
+XRI ri IREF rs VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage
 XRSN ri ref_b IREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; wider, as it carries the whole parking current at ss cold where XRSP stays off
 XRSP ri ref IREF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; L 0.5 because it is off in CAL_P with V_SG = 0 and would leak about 2 nA into IREF at ff hot
 
@@ -69,5 +69,17 @@ XRX xr XNODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1
 XXN1 xr ref_b xs1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, in series with the 0.42/4 replica
 XXN2 xs1 xfer_b xs2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XXN3 xs2 up_b XNODE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POWER-DOWN
+* en low takes vg to VDDA, which turns every cascode off, and opens the sources of XMM and XRI, the
+* bias branch and the amplifier's second stage. No switch touches mg, so the memory gate floats.
+* Cascodes off with V_SG = 0 still leak from md, up to 0.22 uA through XCI at ff hot with IREF
+* released, hence the switch in XMM's source.
+XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same current in every phase, so its drop of about 2 mV only moves mg; L 0.5 to leak a few nA at ff hot
+XPR rs en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; releases IREF; as XPM, so XRI stays a copy of XMM and IREF parks where it did
+XPV vg en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 0.5 as XGIP, since in operation it is off with V_SG = 0 on vg
+XPS as en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as XA5 leaks 57 nA at ff hot even with a1 at VDDA; drops about 1 mV of their 0.3 uA
+XPB nbs en nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; at XBF's drain, which has about 0.9 V to spare; minimum, it drops under 1 mV at 70 nA
+XPN nb en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; nb to VSS turns XBN and the tail XAT off
 
 .ends rdcm_p

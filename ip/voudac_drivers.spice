@@ -1,5 +1,5 @@
 .subckt voudac_drivers VDDD VSS samp ref cal_p xfer cal_n up dn clkc q samp_s samp_sb ref_s ref_sb
-+ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp
++ cal_p_s cal_p_sb xfer_s xfer_sb cal_n_s cal_n_sb up_s up_sb dn_s dn_sb clkc_s comp en en_s en_sb
 
 * SWITCH DRIVES
 * Clock inverters have balanced rise and fall, so a pulse keeps its length through them.
@@ -35,6 +35,10 @@ Xdn_n dn VSS VSS VDDD VDDD dn_n sky130_fd_sc_hd__clkinv_2
 Xdn_t dn_n VSS VSS VDDD VDDD dn_s sky130_fd_sc_hd__clkinv_2
 Xdn_c dn VSS VSS VDDD VDDD dn_sb sky130_fd_sc_hd__clkinv_1
 
+Xen_n en VSS VSS VDDD VDDD en_n sky130_fd_sc_hd__clkinv_2
+Xen_t en_n VSS VSS VDDD VDDD en_s sky130_fd_sc_hd__clkinv_2
+Xen_c en VSS VSS VDDD VDDD en_sb sky130_fd_sc_hd__clkinv_1
+
 * COMPARATOR CLOCK AND RESULT
 Xclkc clkc VSS VSS VDDD VDDD clkc_s sky130_fd_sc_hd__buf_2 ; the StrongARM tail and four reset gates
 Xcomp q VSS VSS VDDD VDDD comp sky130_fd_sc_hd__buf_1 ; one flip-flop input of the sequencer
@@ -54,6 +58,8 @@ Cw_up up_s VSS 6f
 Cw_up_b up_sb VSS 6f
 Cw_dn dn_s VSS 6f
 Cw_dn_b dn_sb VSS 6f
+Cw_en en_s VSS 20f ; en and en_b run the width of the core to both mirrors
+Cw_en_b en_sb VSS 20f
 Cw_clkc clkc_s VSS 4f
 Cw_comp comp VSS 4f
 .ends voudac_drivers
