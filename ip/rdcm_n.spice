@@ -41,8 +41,8 @@ XA3 a1 a1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26
 XA4 a2 a2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA5 a5 a1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XA6 vg a2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA7 a5 a5 as VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA8 vg a5 as VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA7 a5 a5 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XA8 vg a5 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCC vg VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; dominant pole at vg, 60 deg or more in every phase with the larger amplifier devices
 
 * KICK COMPENSATION
@@ -52,12 +52,12 @@ XCC vg VSS sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 ; dominant pole at vg, 60 deg 
 XKO dn vg dn VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; sized at tt on the extracted core, where the wiring of go doubles the kick; like the kick, its charge grows with vg
 
 * POWER-DOWN
-* en low takes vg to VSS, which turns every cascode off, and opens the bias branch and the amplifier's
-* second stage. No switch touches mg. The cascodes are nfets, whose leakage from md stays near
-* 0.1 nA at ff hot, so XMM keeps its source on VSS.
+* en low takes vg to VSS, which turns every cascode off, and opens the bias branch and takes pb to
+* VDDA, which turns the tail off. No switch touches mg. The cascodes are nfets, whose leakage
+* from md stays near 0.1 nA at ff hot, so XMM keeps its source on VSS, and the second stage leaks
+* a few nA at ff hot, so it has no switch.
 XPV vg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt as XGXD, since in operation it is off with V_GS = 0 on vg
-XPS as en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as P's does; drops about 3 mV of their 0.3 uA
 XPB pbs en_b pb VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; at XBF's drain, which has about 0.6 V to spare; L 0.5, as at 0.15 it leaks 3 nA into the bias at ff hot
-XPU pb en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; pb to VDDA turns XBP and the tail XAT off
+XPU pb en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; left floating, pb rises through XBP for microseconds and the tail leaks meanwhile
 
 .ends rdcm_n

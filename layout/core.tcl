@@ -125,6 +125,17 @@ rect metal2 108.0 6.8 108.6 7.0
 box 108.3um 6.9um 108.3um 6.9um
 label xn_mg c metal2
 
+# POWER-DOWN LINES
+# en, en_b and VDDA for the switches cross the channel from P to N above the sampling gate, under
+# the DAC's bottom plate.
+foreach y {29.4 30.0 30.6} {
+    wire metal2 0.26 60.0 $y 68.0 $y
+}
+rect metal2 0.065 29.27 0.6 29.53
+rect metal2 0.065 29.87 0.6 30.13
+pin en metal2 0.3 29.4
+pin en_b metal2 0.3 30.0
+
 select top cell
 file mkdir build/layout
 gds write build/layout/voudac_core.gds

@@ -224,7 +224,7 @@ wire metal1 0.2 11.775 13.75 19.575 13.75
 wire metal1 0.2 14.675 14.25 22.475 14.25
 wire metal1 0.2 21.83 14.75 43.33 14.75
 wire metal1 0.2 5.975 15.75 24.0 15.75
-wire metal1 0.2 12.775 16.25 42.04 16.25
+wire metal1 0.2 12.775 16.25 40.6 16.25
 
 # a2 between the top gates of XA6 and XA4
 vias metal1 metal2 5.33 18.8
@@ -337,4 +337,59 @@ pin xfer_b metal2 25.395 0.5
 pin cal_n metal2 34.305 0.5
 pin cal_n_b metal2 36.355 0.5
 
+# POWER-DOWN
+# The switches sit above the block, at the height of P's. pb leaves its track before XBF, and
+# XBF's drain rises to XPB; vg comes up from its line to XCC, VSS from the capacitors' line.
+set pd_en 29.4
+set pd_en_b 30.0
+set pd_vdda 30.6
+foreach y [list $pd_en $pd_en_b $pd_vdda] {
+    wire metal2 0.26 0 $y 46.5 $y
+}
+pin en metal2 0.1 $pd_en
+pin en_b metal2 0.1 $pd_en_b
+
+place XPU pfet_01v8 39.345 27.34 w 0.42 l 0.15 nf 1
+place XPB pfet_01v8 41.1 27.34 w 0.42 l 0.5 nf 1
+place XPV nfet_01v8 44.415 27.295 w 0.42 l 0.15 nf 1
+
+# pb, pbs and vg
+wire metal1 0.26 40.6 16.25 40.6 27.34
+wire metal1 0.23 39.565 27.34 40.705 27.34
+wire metal1 0.26 41.935 18.77 41.935 25.8
+wire metal1 0.26 41.6 25.8 41.935 25.8
+wire metal1 0.26 41.6 25.8 41.6 27.34
+vias metal1 metal2 44.0 24.6
+wire metal1 0.26 44.0 24.6 44.0 27.295
+
+# VDDA to XPU and the well, VSS to XPV and its ring
+# The narrow via and ring contact keep 0.14 um of met1 beside the 0.15 um gates.
+proc pd_via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc pd_tie {x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+wire metal1 0.23 38.555 27.34 39.125 27.34
+pd_tie 38.555 27.34
+wire metal1 0.26 38.555 27.34 38.555 $pd_vdda
+pd_via 38.555 $pd_vdda
+wire metal2 0.2 46.0 24.6 46.0 27.295
+vias metal1 metal2 46.0 27.295
+wire metal1 0.23 44.635 27.295 46.0 27.295
+pd_tie 45.205 27.295
+
+# gates, each contacted at the top and padded at the bottom
+foreach {x y gate} {39.345 27.34 29.4  41.1 27.34 30.0  44.415 27.295 30.0} {
+    set offset [expr {0.21 + ($y == 27.34 ? 0.32 : 0.275)}]
+    wire metal1 0.26 $x [expr {$y + $offset}] $x $gate
+    pd_via $x $gate
+}
+foreach {x y} {39.345 27.34  44.415 27.295} {
+    set bottom [expr {$y - 0.21 - ($y == 27.34 ? 0.32 : 0.275)}]
+    rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.235}] [expr {$x + 0.145}] $bottom
+}
 select top cell

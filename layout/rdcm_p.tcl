@@ -347,19 +347,12 @@ rise [edge XCI left] [field XCI 1] $u1
 set x [expr {[C XRI] + 0.5}]
 vline $x $t2 [gate_y XRI bottom]
 via1 $x $t2
-set x [edge XRI left]
-vline $x $t1 $u2
-via1 $x $t1
-via1 $x $u2
 vline [edge XRI right] $row [field XRI 1]
 
 # Memory transistor
 set x [expr {[C XMM] - 1.06}]
 vline $x $t3 [gate_y XMM bottom]
 via1 $x $t3
-set x [edge XMM left]
-vline $x $t1 [expr {[strip_bottom XMM] + 0.3}]
-via1 $x $t1
 rise [edge XMM right] [expr {[strip_top XMM] - 0.3}] $u1
 rise [expr {[C XMM] + 1.0}] [gate_y XMM top] $u3
 span $t3 [edge XDN left] [expr {[C XMM] - 1.06}]
@@ -409,8 +402,8 @@ rise $x $jy $u2
 
 # Amplifier VSS: a trunk to the rail from XA7 and XA8, and the upper VSS track
 set x [ring XA7 right]
-tie $x $jy
-vline $x 7.6 $jy
+tie $x 11.75
+vline $x 7.6 11.75
 via1 $x 7.6
 stub $x $rail 7.6
 via1 $x $rail
@@ -512,7 +505,6 @@ vline $x $u4 [expr {[strip_bottom XBF] + 0.3}]
 via1 $x $u4
 
 # nb: XBF drain to the XBN diode, and the XBN/XAT gate bar
-hjump [R XBF] [L XBN] 18.9
 set gy [gate_y XBN bottom]
 rect metal1 [expr {[L XBN] - 0.115}] [expr {$gy - 0.115}] [expr {[L XBN] + 0.27}] [strip_bottom XBN]
 rect metal1 [expr {[C XBN] - 0.98}] [expr {$gy - 0.115}] [expr {[C XAT] + 0.98}] [expr {$gy + 0.115}]
@@ -546,5 +538,93 @@ vias metal2 metal3 11.5 $u2
 # COMPENSATION CAPACITOR: vg from T2
 vias metal2 metal4 13.4 $t2
 rect metal4 13.05 [expr {$t2 - 0.35}] 13.745 12.2
+
+# POWER-DOWN
+# The switches sit above the bias row and under the DAC array. Each switched net rises on met1 to
+# its switch; en, en_b and a VDDA line run across the top to both blocks and on to N.
+set pd_en 29.4
+set pd_en_b 30.0
+set pd_vdda 30.6
+track 0.3 60.0 $pd_en
+track 0.3 60.0 $pd_en_b
+track 0.3 60.0 $pd_vdda
+pin en metal2 0.5 $pd_en
+pin en_b metal2 0.5 $pd_en_b
+
+# Source switches of XRI and XMM, one above each
+set pd {l 0.5 w 2 guard 1}
+device XPR pfet_01v8 [expr {[edge XRI left] + 0.5}] 25.43 {*}$pd
+device XPM pfet_01v8 [expr {[edge XMM left] + 0.5}] 25.43 {*}$pd
+foreach {name source} {XRI XPR  XMM XPM} {
+    vline [edge $name left] [field $name 1] [field $source 1]
+}
+foreach name {XPR XPM} {
+    set y [field $name 1]
+    tie [ring $name right] $y
+    hjump [R $name] [ring $name right] $y
+    vline [C $name] [gate_y $name top] $pd_en_b
+    via1 [C $name] $pd_en_b
+    vline [edge $name right] $y $pd_vdda
+    via1 [edge $name right] $pd_vdda
+}
+
+# u2 takes VDDA from T1 beside XRI and passes it up through XPM's source
+vline 5.14 $t1 $u2
+via1 5.14 $t1
+via1 5.14 $u2
+track 5.14 5.83 $u2
+vline [edge XPM right] $u2 [field XPM 1]
+via1 [edge XPM right] $u2
+
+# Bias, tail and second-stage switches: nbs and nb on met2 from XBF and XBN, as through a via
+# over the a5 gate bar
+set pd_n {l 0.5 w 0.84 guard 1}
+set x [expr {[ring XA7 right] - 4.325}]
+place_row $x 23.5 bottom [list [list XPB nfet_01v8 $pd_n] [list XPN nfet_01v8 $pd_n] [list XPS nfet_01v8 $pd_n]]
+set y [field XPS 1]
+hjump [R XPB] [L XPN] $y
+foreach name {XPB XPN XPS} {
+    vline [C $name] [gate_y $name top] [dict get {XPB 29.4 XPN 30.0 XPS 29.4} $name]
+    via1 [C $name] [dict get {XPB 29.4 XPN 30.0 XPS 29.4} $name]
+}
+
+set x [edge XBF right]
+vline $x [field XBF 1] 22.4
+via1 $x 22.4
+track $x [edge XPB left] 22.4
+via1 [edge XPB left] 22.4
+vline [edge XPB left] 22.4 $y
+set x [edge XBN left]
+vline $x [field XBN 1] 23.0
+via1 $x 23.0
+track $x [edge XPB right] 23.0
+via1 [edge XPB right] 23.0
+vline [edge XPB right] 23.0 $y
+
+set x [ring XA7 right]
+via1 $x $jy
+stub $x $jy 14.0
+via1 $x 14.0
+vline $x 14.0 $y
+
+# VSS of XPN and XPS from u3
+set x [expr {[C XA8] + 0.7}]
+vline $x $u3 $y
+hjump [R XPS] $x $y
+tie [ring XPS right] $y
+tie [ring XPN right] $y
+hjump [R XPN] [ring XPN right] $y
+
+# vg pull-up above the kick compensation's vg riser
+set x $kick
+device XPV pfet_01v8 [expr {$x + 0.5}] 24.54 l 0.5 w 0.42 guard 1
+vline $x $t2 [field XPV 1]
+set y [field XPV 1]
+tie [ring XPV right] $y
+hjump [R XPV] [ring XPV right] $y
+vline [edge XPV right] $y $pd_vdda
+via1 [edge XPV right] $pd_vdda
+vline [C XPV] [gate_y XPV top] $pd_en
+via1 [C XPV] $pd_en
 
 select top cell
