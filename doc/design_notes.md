@@ -277,3 +277,31 @@ The model's harness first had a timescale of 1 ns/1 ps, so its half period of 7.
 rounded and the clock ran at 15.626 ns (found while the logic bench was written, at 1 ns/1 fs).
 A period error moves the model only through its droop term, since it counts pulses in clocks, but the harness now
 uses 1 ns/1 fs like the logic bench, so both run at 64 MHz exactly.
+
+## Power-down leakage through the released IREF pin
+
+With en low the IREF pin is released, and the bench's sink pulls it to VSS. The first
+power-down drew 394 nA from VDDA at ff_hot (schematic), although vg sat at VDDA and every
+cascode was off. P's memory gate floats in power-down and drifts low, so XMM conducts, and
+XCI (lvt, 4/0.35) leaked 0.22 uA from md into IREF with V_SG = 0 and 1.9 V across it. The
+other three cascodes added about 2 nA each.
+
+- A switch in XMM's source (XPM) cuts every cascode's leakage at once. It carries the same
+  current in every phase, so its drop only moves mg.
+- The switch that releases IREF (XPR) sits in XRI's source and is drawn as XPM, so XRI stays
+  a copy of XMM.
+
+## P's second stage leaks with its gates off
+
+The same run showed 57 nA through XA5 (lvt pfet, 1.26/0.5) at ff_hot with the tail off. XA7
+took it and XA8 mirrored 80 nA into vg against the pull-up. A pull-up on a1 changed nothing,
+because XA5 leaks at V_SG = 0. A switch in the sources of XA7 and XA8 (XPS) opens the second
+stage. N's second stage is nfet-driven and leaks about 7 nA at ff_hot, so it keeps no switch.
+
+## Floating bias gates in power-down
+
+Without pull-downs on the bias gates (nb in P, pb in N), those nodes decayed through their
+diodes for microseconds. The tail leaked meanwhile, so the power-down current was still 6 nA
+at tt 1.5 us after en fell, and it took 170 to 230 ns to fall below 100 nA. XPN and XPU now
+take them to their rails. The power-down current is then 2.2 nA at tt and 12 nA at ff_hot
+(schematic), and most of what remains at ff_hot is N's second stage.
