@@ -106,8 +106,9 @@ alter vcal_p dc=$&vh
 alter vcal_pb dc=0
 op
 set mgp_cal = "$&v(xp.mg)"
-* diode path in CAL_P, V_SD less V_DSAT of the memory and of the IREF cascode
-let sat_m = (vh - v(xp.md) - @m.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+* diode path in CAL_P, V_SD less V_DSAT of the memory (from its source, past XPM) and of the
+* IREF cascode
+let sat_m = (v(xp.ms) - v(xp.md) - @m.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
 let sat_c = (v(xp.md) - v(iref) - @m.xp.xci.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
 let sat_diode = sat_m
 if sat_c < sat_m
@@ -130,7 +131,7 @@ alter vcal_nb dc=0
 op
 set mgn_cal = "$&v(xn.mg)"
 set xnode_cal = "$&v(xnode)"
-let sat_p = (vh - v(xp.md) - @m.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
+let sat_p = (v(xp.ms) - v(xp.md) - @m.xp.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1000
 let sat_n = (v(xn.md) - @m.xn.xmm.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1000
 echo "mem_sat_p_mv = $&sat_p"
 echo "mem_sat_n_mv = $&sat_n"
