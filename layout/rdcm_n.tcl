@@ -350,15 +350,15 @@ pin en metal2 0.1 $pd_en
 pin en_b metal2 0.1 $pd_en_b
 
 place XPU pfet_01v8 39.345 27.34 w 0.42 l 0.15 nf 1
-place XPB pfet_01v8 41.1 27.34 w 0.42 l 0.5 nf 1
+place XPB pfet_01v8_lvt 41.35 27.34 w 0.42 l 1 nf 1
 place XPV nfet_01v8 44.415 27.295 w 0.42 l 0.15 nf 1
 
 # pb, pbs and vg
 wire metal1 0.26 40.6 16.25 40.6 27.34
 wire metal1 0.23 39.565 27.34 40.705 27.34
 wire metal1 0.26 41.935 18.77 41.935 25.8
-wire metal1 0.26 41.6 25.8 41.935 25.8
-wire metal1 0.26 41.6 25.8 41.6 27.34
+wire metal1 0.26 41.935 25.8 42.1 25.8
+wire metal1 0.26 42.1 25.8 42.1 27.34
 vias metal1 metal2 44.0 24.6
 wire metal1 0.26 44.0 24.6 44.0 27.295
 
@@ -383,7 +383,7 @@ wire metal1 0.23 44.635 27.295 46.0 27.295
 pd_tie 45.205 27.295
 
 # gates, each contacted at the top and padded at the bottom
-foreach {x y gate} {39.345 27.34 29.4  41.1 27.34 30.0  44.415 27.295 30.0} {
+foreach {x y gate} {39.345 27.34 29.4  41.35 27.34 30.0  44.415 27.295 30.0} {
     set offset [expr {0.21 + ($y == 27.34 ? 0.32 : 0.275)}]
     wire metal1 0.26 $x [expr {$y + $offset}] $x $gate
     pd_via $x $gate
