@@ -57,7 +57,7 @@ XKO dn vg dn VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.75 ad=0.44 as=0.44 pd=3.5
 * from md stays near 0.1 nA at ff hot, so XMM keeps its source on VSS, and the second stage leaks
 * a few nA at ff hot, so it has no switch.
 XPV vg en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt as XGXD, since in operation it is off with V_GS = 0 on vg
-XPB pbs en_b pb VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; at XBF's drain, which has about 0.6 V to spare; lvt, as pb sits only about 1.05 V above en_b at ss cold, and L 1 to leak under 10 nA at ff hot
+XPB pbs en_b pb VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; at XBF's drain, where a few mV cost nothing; lvt, as its source pb sits a diode below VDDA and a standard pfet was nearly off at ss cold; L 1 to leak less at ff hot
 XPU pb en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; left floating, pb rises through XBP for microseconds and the tail leaks meanwhile
 
 .ends rdcm_n

@@ -303,5 +303,14 @@ stage. N's second stage is nfet-driven and leaks about 7 nA at ff_hot, so it kee
 Without pull-downs on the bias gates (nb in P, pb in N), those nodes decayed through their
 diodes for microseconds. The tail leaked meanwhile, so the power-down current was still 6 nA
 at tt 1.5 us after en fell, and it took 170 to 230 ns to fall below 100 nA. XPN and XPU now
-take them to their rails. The power-down current is then 2.2 nA at tt and 12 nA at ff_hot
-(schematic), and most of what remains at ff_hot is N's second stage.
+take them to their rails. On the extracted core the power-down current is now 3.2 nA at tt,
+2.0 nA at ss_cold and 15 nA at ff_hot (bench `pd`), and most of what remains at ff_hot is N's
+second stage and N's bias switch.
+
+## N's bias switch at ss_cold
+
+N's bias switch (XPB) was first a standard pfet. Its source is pb, a diode drop below VDDA,
+and its gate is en_b at VSS. At ss_cold that left it barely on, XBF lost its drain voltage,
+and N's current moved by 5.3 % over the OUT range (row 1, extracted core). The pulse bench
+missed rows 2 and 3 there (5.1 % and 1.45 mV). An lvt pfet turns fully on, and at L = 1 um
+it leaks little enough at ff_hot.
