@@ -76,7 +76,7 @@ XXN3 xs2 up_b XNODE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.1
 * No switch touches mg, so the memory gate floats.
 * Cascodes off with V_SG = 0 still leak from md, up to 0.22 uA through XCI at ff hot with IREF
 * released, hence the switch in XMM's source.
-XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same current in every phase, so its drop of about 2 mV only moves mg; L 0.5 to leak a few nA at ff hot
+XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same current in every phase, so its drop of about 3 mV only moves mg; L 0.5 to leak a few nA at ff hot
 XPR rs en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; releases IREF; as XPM, so XRI stays a copy of XMM and IREF parks where it did
 XPV vg en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 0.5 as XGIP, since in operation it is off with V_SG = 0 on vg
 XPS as en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as XA5 leaks 57 nA at ff hot even with a1 at VDDA; drops under 1 mV of their 0.14 uA
