@@ -22,7 +22,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv
 LAYOUT = layout/draw.tcl layout/rdcm_p.tcl layout/rdcm_n.tcl layout/samp_tg.tcl layout/dac_cap.tcl layout/core.tcl
 
-.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry logic flow tdec plots datasheet test pytest signoff clean
+.PHONY: all venv rtl layout pex tran pulse iout pd comp loop startup conv skew crossings fit ramp agree carry logic flow tdec plots datasheet test pytest signoff clean
 
 all: rtl layout
 
@@ -63,7 +63,7 @@ conv startup: rtl layout venv
 	$(SIM) $@ --out build/run/$@-$(CORNER)
 
 # BLOCK BENCHES
-pulse iout: layout venv
+pulse iout pd: layout venv
 	$(SIM) $@ --out build/run/$@-$(CORNER)
 
 comp loop tdec: venv
