@@ -37,8 +37,8 @@ XGDU2 gd xfer_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 XGDU3 gd up_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REGULATION REFERENCE AND BIAS
-XBM sf mg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W/L a tenth of XMM, about 70 nA of bias
-XBF nbs mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
+XBM sf mg ms VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W/L a tenth of XMM, about 70 nA of bias
+XBF nb mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
 XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XAT mirrors it twice
 
 * REGULATION AMPLIFIER
@@ -71,16 +71,14 @@ XXN2 xs1 xfer_b xs2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.1
 XXN3 xs2 up_b XNODE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * POWER-DOWN
-* en low takes vg to VDDA, which turns every cascode off, and opens the sources of XMM and XRI, the
-* bias branch and the amplifier's second stage, and takes nb to VSS, which turns the tail off.
-* No switch touches mg, so the memory gate floats.
-* Cascodes off with V_SG = 0 still leak from md, up to 0.22 uA through XCI at ff hot with IREF
-* released, hence the switch in XMM's source.
-XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same current in every phase, so its drop of about 3 mV only moves mg; L 0.5 to leak a few nA at ff hot
+* en low takes vg to VDDA, which turns every cascode off, opens the common source of XMM and the
+* bias branch, XRI's source and the amplifier's second stage, and takes nb to VSS, which turns the
+* tail off. No switch touches mg, so the memory gate floats. Cascodes off with V_SG = 0 still leak
+* from md, up to 0.22 uA through XCI at ff hot with IREF released, hence the switch in XMM's source.
+XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds XMM and XBM alike, so its drop of about 3 mV moves mg but neither the bias nor XMM's margin; L 0.5 to leak a few nA at ff hot
 XPR rs en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; releases IREF; as XPM, so XRI stays a copy of XMM and IREF parks where it did
 XPV vg en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 0.5 as XGIP, since in operation it is off with V_SG = 0 on vg
 XPS as en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as XA5 leaks 57 nA at ff hot even with a1 at VDDA; drops under 1 mV of their 0.14 uA
-XPB nbs en nb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; at XBF's drain, where a few mV cost nothing; drawn as XPS, its gate 1.2 V above nb
 XPN nb en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drawn as XPS; left floating, nb decays through XBN for microseconds and the tail leaks meanwhile
 
 .ends rdcm_p

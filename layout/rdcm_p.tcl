@@ -487,11 +487,6 @@ pin XNODE metal2 59.8 8.0
 
 # BIAS ROW
 set y [field XBM 1]
-tie [ring XBM left] $y
-hjump [ring XBM left] [L XBM] $y
-set x [edge XBM left]
-vline $x $u2 $y
-via1 $x $u2
 vline [C XBM] $u3 [gate_y XBM bottom]
 via1 [C XBM] $u3
 hjump [R XBM] [L XBF] $y
@@ -505,6 +500,7 @@ vline $x $u4 [expr {[strip_bottom XBF] + 0.3}]
 via1 $x $u4
 
 # nb: XBF drain to the XBN diode, and the XBN/XAT gate bar
+hjump [R XBF] [L XBN] 18.9
 set gy [gate_y XBN bottom]
 rect metal1 [expr {[L XBN] - 0.115}] [expr {$gy - 0.115}] [expr {[L XBN] + 0.27}] [strip_bottom XBN]
 rect metal1 [expr {[C XBN] - 0.98}] [expr {$gy - 0.115}] [expr {[C XAT] + 0.98}] [expr {$gy + 0.115}]
@@ -568,38 +564,38 @@ foreach name {XPR XPM} {
     via1 [edge $name right] $pd_vdda
 }
 
-# u2 takes VDDA from T1 beside XRI and passes it up through XPM's source
+# u2 takes VDDA from T1 beside XRI and passes it up through XPR's source
 vline 5.14 $t1 $u2
 via1 5.14 $t1
 via1 5.14 $u2
 track 5.14 5.83 $u2
-vline [edge XPM right] $u2 [field XPM 1]
-via1 [edge XPM right] $u2
+vline [edge XPR right] $u2 [field XPR 1]
+via1 [edge XPR right] $u2
 
-# Bias, tail and second-stage switches: nbs and nb on met2 from XBF and XBN, as through a via
-# over the a5 gate bar
+# XBM's source joins XMM's on ms, and its ring takes VDDA from u2
+set y [field XBM 1]
+hjump [edge XMM left] [L XBM] $y
+tie [ring XBM left] 18.0
+vline [ring XBM left] $u2 18.0
+via1 [ring XBM left] $u2
+
+# Tail and second-stage switches: nb on met2 from XBN, as through a via over the a5 gate bar
 set pd_n {l 0.5 w 0.84 guard 1}
-set x [expr {[ring XA7 right] - 4.325}]
-place_row $x 23.5 bottom [list [list XPB nfet_01v8 $pd_n] [list XPN nfet_01v8 $pd_n] [list XPS nfet_01v8 $pd_n]]
+set x [expr {[ring XA7 right] - 2.395}]
+place_row $x 23.5 bottom [list [list XPN nfet_01v8 $pd_n] [list XPS nfet_01v8 $pd_n]]
 set y [field XPS 1]
-hjump [R XPB] [L XPN] $y
-foreach name {XPB XPN XPS} {
-    vline [C $name] [gate_y $name top] [dict get {XPB 29.4 XPN 30.0 XPS 29.4} $name]
-    via1 [C $name] [dict get {XPB 29.4 XPN 30.0 XPS 29.4} $name]
+foreach name {XPN XPS} {
+    set line [dict get [list XPN $pd_en_b XPS $pd_en] $name]
+    vline [C $name] [gate_y $name top] $line
+    via1 [C $name] $line
 }
 
-set x [edge XBF right]
-vline $x [field XBF 1] 22.4
-via1 $x 22.4
-track $x [edge XPB left] 22.4
-via1 [edge XPB left] 22.4
-vline [edge XPB left] 22.4 $y
 set x [edge XBN left]
 vline $x [field XBN 1] 23.0
 via1 $x 23.0
-track $x [edge XPB right] 23.0
-via1 [edge XPB right] 23.0
-vline [edge XPB right] 23.0 $y
+track $x [edge XPN left] 23.0
+via1 [edge XPN left] 23.0
+vline [edge XPN left] 23.0 $y
 
 set x [ring XA7 right]
 via1 $x $jy
