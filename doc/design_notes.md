@@ -287,7 +287,7 @@ XCI (lvt, 4/0.35) leaked 0.22 uA from md into IREF with V_SG = 0 and 1.9 V acros
 other three cascodes added about 2 nA each.
 
 - A switch in XMM's source (XPM) cuts every cascode's leakage at once. It carries the same
-  current in every phase, so its drop only moves mg.
+  current in every phase, so its drop only moves mg. XBM shares it (see the next notes).
 - The switch that releases IREF (XPR) sits in XRI's source and is drawn as XPM, so XRI stays
   a copy of XMM.
 
@@ -303,9 +303,8 @@ stage. N's second stage is nfet-driven and leaks about 7 nA at ff_hot, so it kee
 Without pull-downs on the bias gates (nb in P, pb in N), those nodes decayed through their
 diodes for microseconds. The tail leaked meanwhile, so the power-down current was still 6 nA
 at tt 1.5 us after en fell, and it took 170 to 230 ns to fall below 100 nA. XPN and XPU now
-take them to their rails. On the extracted core the power-down current is now 3.2 nA at tt,
-2.0 nA at ss_cold and 15 nA at ff_hot (bench `pd`), and most of what remains at ff_hot is N's
-second stage and N's bias switch.
+take them to their rails. On the extracted core the power-down current is now 4.0 nA at tt,
+2.8 nA at ss_cold and 16 nA at ff_hot (bench `pd`).
 
 ## N's bias switch at ss_cold
 
@@ -314,3 +313,13 @@ and its gate is en_b at VSS. At ss_cold that left it barely on, XBF lost its dra
 and N's current moved by 5.3 % over the OUT range (row 1, extracted core). The pulse bench
 missed rows 2 and 3 there (5.1 % and 1.45 mV). An lvt pfet turns fully on, and at L = 1 um
 it leaks little enough at ff_hot.
+
+## Active power with the source switch
+
+With XPM in XMM's source alone, the whole converter drew 5.552 uW of analog power at tt
+(`conv`, extracted core, 5.52 uW before). XPM drops about 3 mV, so mg settles 3 mV lower in
+CAL_P, and XBM, whose source stayed on VDDA, saw that much more V_SG than XMM. The bias branch,
+the tail and the second stage all rose by a few percent, and XMM lost 3 mV of margin. XBM's
+source now sits on XPM with XMM's, so the bias copies XMM as before. In power-down XPM then cuts
+the bias branch too, and P needs no switch of its own there.
+
