@@ -46,7 +46,7 @@ Rup up_o up 100
 Rdn dn_o dn 100
 Rclkc clkc_o clkc 100
 
-xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp voudac_analog
+xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp en voudac_analog
 
 * comp is loaded like one flip-flop input
 Ccomp comp 0 2f

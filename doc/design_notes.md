@@ -312,3 +312,49 @@ the met3 layer lie at every rail, where the pin had landed. The flow now places 
 right edge (`PLACE_PINS_ARGS` in `flow/config.mk`). The route then ends with no violation,
 and the worst slack is 0.27 ns at the slow corner and 0.17 ns at the fast one, both the removal
 check of the retimed en at the clears.
+
+## Power-down leakage through the released IREF pin
+
+With en low the IREF pin is released, and the bench's sink pulls it to VSS. The first
+power-down drew 394 nA from VDDA at ff_hot (schematic), although vg sat at VDDA and every
+cascode was off. P's memory gate floats in power-down and drifts low, so XMM conducts, and
+XCI (lvt, 4/0.35) leaked 0.22 uA from md into IREF with V_SG = 0 and 1.9 V across it. The
+other three cascodes added about 2 nA each.
+
+- A switch in XMM's source (XPM) cuts every cascode's leakage at once. It carries the same
+  current in every phase, so its drop only moves mg. XBM shares it (see the next notes).
+- The switch that releases IREF (XPR) sits in XRI's source and is drawn as XPM, so XRI stays
+  a copy of XMM.
+
+## P's second stage leaks with its gates off
+
+The same run showed 57 nA through XA5 (lvt pfet, 1.26/0.5) at ff_hot with the tail off. XA7
+took it and XA8 mirrored 80 nA into vg against the pull-up. A pull-up on a1 changed nothing,
+because XA5 leaks at V_SG = 0. A switch in the sources of XA7 and XA8 (XPS) opens the second
+stage. N's second stage is nfet-driven and leaks about 7 nA at ff_hot, so it keeps no switch.
+
+## Floating bias gates in power-down
+
+Without pull-downs on the bias gates (nb in P, pb in N), those nodes decayed through their
+diodes for microseconds. The tail leaked meanwhile, so the power-down current was still 6 nA
+at tt 1.5 us after en fell, and it took 170 to 230 ns to fall below 100 nA. XPN and XPU now
+take them to their rails. On the extracted core the power-down current is now 4.0 nA at tt,
+2.8 nA at ss_cold and 16 nA at ff_hot (bench `pd`).
+
+## N's bias switch at ss_cold
+
+N's bias switch (XPB) was first a standard pfet. Its source is pb, a diode drop below VDDA,
+and its gate is en_b at VSS. At ss_cold that left it barely on, XBF lost its drain voltage,
+and N's current moved by 5.3 % over the OUT range (row 1, extracted core). The pulse bench
+missed rows 2 and 3 there (5.1 % and 1.45 mV). An lvt pfet turns fully on, and at L = 1 um
+it leaks little enough at ff_hot.
+
+## Active power with the source switch
+
+With XPM in XMM's source alone, the whole converter drew 5.552 uW of analog power at tt
+(`conv`, extracted core, 5.52 uW before). XPM drops about 3 mV, so mg settles 3 mV lower in
+CAL_P, and XBM, whose source stayed on VDDA, saw that much more V_SG than XMM. The bias branch,
+the tail and the second stage all rose by a few percent, and XMM lost 3 mV of margin. XBM's
+source now sits on XPM with XMM's, so the bias copies XMM as before. In power-down XPM then cuts
+the bias branch too, and P needs no switch of its own there.
+
