@@ -1,12 +1,12 @@
 .include ../ip/voudac_analog.spice
 
 * CLOCK
-* 64 MHz, with its first rising edge at 10 ps. The clock reaches only the sequencer, so it is an
-* event source: an analog clock put two breakpoints into every period and doubled the run time,
-* and the sequencer's outputs then followed the solver's steps by up to 90 ps.
+* 64 MHz, rising 10 ps after every multiple of 15.625 ns. The clock reaches only the sequencer,
+* so it is an event source: an analog clock put two breakpoints into every period and doubled the
+* run time, and the sequencer's outputs then followed the solver's steps by up to 90 ps.
 Vclk_rate clk_rate 0 1
 aclk clk_rate clk_d clock
-.model clock d_osc cntl_array=[0 2] freq_array=[64e6 64e6] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+.model clock d_osc cntl_array=[0 2] freq_array=[64e6 64e6] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p
 
 * LOGIC BRIDGES
 * Equal thresholds, so that no input passes through an unknown state on its edge.

@@ -56,11 +56,11 @@ Ren en_l en 100
 * ANALOG BLOCK
 Xana vdda vddd 0 iref vin vcm samp ref cal_p xfer cal_n up dn clkc comp en voudac_analog
 
-.csparam tpd={tpd} tsettle={tsettle} tend={tend}
+.csparam tpd={tpd} tsettle={tsettle} tend={tend} vddd_half={vddd/2}
 .option reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 method=gear maxord=2 gmin=1e-15
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(iref)
+save i(vdda) i(vddd) v(iref) v(en) v(xana.en_s) v(xana.en_sb)
 tran 50p $&tend 0 1n
 
 let idda = -i(vdda)
@@ -83,6 +83,19 @@ let idda_na = idda_mean*1e9
 let iddd_na = iddd_mean*1e9
 echo "idda_na = $&idda_na"
 echo "iddd_na = $&iddd_na"
+
+* EN AT THE MIRRORS
+* from en falling at the pin to en_s and en_sb at the core, each at half of VDDD
+let t_en_s = -1
+let t_en_sb = -1
+meas tran t_en_s trig v(en) val=$&vddd_half fall=1 targ v(xana.en_s) val=$&vddd_half fall=1
+meas tran t_en_sb trig v(en) val=$&vddd_half fall=1 targ v(xana.en_sb) val=$&vddd_half rise=1
+if t_en_s < 0 or t_en_sb < 0
+  echo "error: en did not reach the core"
+  quit 1
+end
+let t_en_ns = max(t_en_s, t_en_sb)*1e9
+echo "t_en_ns = $&t_en_ns"
 
 * TIME TO POWER-DOWN
 * from en falling until the VDDA current stays below 100 nA, only where it does by the window
