@@ -110,7 +110,7 @@ flow: venv
 # doc/*.png from the sign-off run in build/signoff/voudac and from tdec runs at three corners,
 # each tdec run made first where its log is missing; then doc/datasheet.md from the same run
 PLOT_CORNERS = tt ss_cold ff_hot
-PLOTS = transfer linearity spectrum pulse_fit timing tdec
+PLOTS = transfer linearity spectrum pulse_fit timing tdec wake
 
 plots: venv
 	for corner in $(PLOT_CORNERS); do \

@@ -1,11 +1,14 @@
 """Writes doc/datasheet.md from a sign-off run of signoff/voudac.toml: the rows from its
-spec/values.csv, offset, gain and input range from the model bench's fits, and the code widths
-about the MSB carry from doc/carry.md.
+spec/values.csv, offset, gain and input range from the model bench's fits, power-down and wake
+from the pd and wake benches, the code widths about the MSB carry from doc/carry.md and the
+mismatch statistics from doc/mismatch.md.
 
     python doc/datasheet.py [RUN_FOLDER]      default build/signoff/voudac
 """
 
 import csv
+import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -15,12 +18,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from voudac import fit  # noqa: E402
-from voudac.logs import MeasurementError, read_values  # noqa: E402
+from voudac.logs import NUMBER, MeasurementError, need, read_values  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_NAMES = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.71 V, -40 C, R and C high",
                 "ff_hot": "ff, 1.89 V, 85 C, R and C low"}
 ROW5 = (0.745, 0.852, 0.955)
+CLOCK = 15.625e-9
+RATES = (1e3, 10e3)
 
 # row: (short name, view, bench)
 ROWS = {
@@ -46,6 +51,11 @@ ROWS = {
     "flow_violations": ("routing DRC and antenna violations", "routed sequencer", "flow"),
     "flow_slack_slow": ("worst slack, slow corner, 5 % derate", "routed sequencer", "flow"),
     "flow_slack_fast": ("worst slack, fast corner, 5 % derate", "routed sequencer", "flow"),
+    "pd": ("VDDA current with en low", "extracted", "pd"),
+    "pd_delay": ("en at the pin to en at both mirrors", "extracted", "pd"),
+    "wake": ("slope mismatch of the first conversion after en rises", "extracted", "wake"),
+    "wake_function": ("function errors of that conversion", "extracted", "wake"),
+    "wake_clocks": ("clocks from en rising to the first valid", "extracted", "wake"),
 }
 
 
@@ -57,7 +67,10 @@ def number(value, digits=3):
 
 
 def limits():
-    rows = tomllib.loads((ROOT / "signoff" / "voudac.limits.toml").read_text())["spec"]
+    """Bounds of the locked rows and of the project's own rows in signoff/voudac.toml."""
+    rows = []
+    for name in ("voudac.limits.toml", "voudac.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     found = {}
     for row in rows:
         bound = f"<= {number(row['max'])}" if "max" in row else f">= {number(row['min'])}"
@@ -130,6 +143,118 @@ def comparator_table(folder):
     return lines
 
 
+# POWER-DOWN AND WAKE
+
+def corner_value(table, row, corner):
+    found = dict(table.get(row, []))
+    if corner not in found:
+        raise MeasurementError(f"values.csv has no {row} row at {corner}")
+    if not math.isfinite(found[corner]):
+        raise MeasurementError(f"values.csv: {row} at {corner} is not a number")
+    return found[corner]
+
+
+def supplies(folder, corner):
+    """VDDA and VDDD of the pd bench at one corner, from its deck."""
+    path = folder / "spec" / "pd" / corner / "run.sp"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, so the supplies are unknown")
+    text = path.read_text(errors="replace")
+    found = []
+    for name in ("vdd", "vddd"):
+        settings = {float(value) for value in re.findall(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*$", text, re.M | re.I)}
+        if len(settings) != 1:
+            raise MeasurementError(f"{path}: {name} is set {len(settings)} ways, expected one")
+        found.append(settings.pop())
+    return found
+
+
+def power_down(folder, table, corner):
+    """VDDA and VDDD current in nA, en delay and time to power-down in ns."""
+    path = folder / "spec" / "pd" / corner / "run.log"
+    iddd, t_off = need(read_values(path), ["iddd_na", "t_off_ns"], path)
+    return {"idda_na": corner_value(table, "pd", corner), "iddd_na": iddd,
+            "t_en_ns": corner_value(table, "pd_delay", corner), "t_off_ns": t_off}
+
+
+def wake(folder, table, corner):
+    path = folder / "spec" / "wake" / corner / "command.log"
+    energy, energy_dig = need(read_values(path), ["energy_pj", "energy_dig_pj"], path)
+    return {"mismatch_pct": corner_value(table, "wake", corner),
+            "func_errors": corner_value(table, "wake_function", corner),
+            "clocks": corner_value(table, "wake_clocks", corner),
+            "energy_pj": energy, "energy_dig_pj": energy_dig}
+
+
+def demand_power(rate, woken, down, vdda, vddd):
+    """Mean VDDA and VDDD power in W at a conversion rate, with en low from each valid until the
+    next wake: one wake's energy a conversion, and the power-down current for the rest."""
+    busy = woken["clocks"] * CLOCK
+    if rate * busy >= 1:
+        raise MeasurementError(f"a wake takes {1e6 * busy:.2f} us, too long for {number(rate)} S/s")
+    idle = 1 - rate * busy
+    return (1e-12 * woken["energy_pj"] * rate + 1e-9 * down["idda_na"] * vdda * idle,
+            1e-12 * woken["energy_dig_pj"] * rate + 1e-9 * down["iddd_na"] * vddd * idle)
+
+
+def power_down_table(folder, table):
+    lines = ["| corner | VDDA current (nA) | VDDD current (nA) | en to both mirrors (ns) | en falling to below 100 nA (ns) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        down = power_down(folder, table, corner)
+        lines.append(f"| {corner} | {down['idda_na']:.3g} | {down['iddd_na']:.3g} | {down['t_en_ns']:.3g} | "
+                     f"{down['t_off_ns']:.3g} |")
+    return lines
+
+
+def wake_table(folder, table):
+    lines = ["| corner | slope mismatch (%) | function errors | clocks from en to valid | energy, VDDA (pJ) | energy, VDDD (pJ) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        woken = wake(folder, table, corner)
+        lines.append(f"| {corner} | {woken['mismatch_pct']:.3f} | {number(woken['func_errors'])} | "
+                     f"{woken['clocks']:.0f} | {woken['energy_pj']:.1f} | {woken['energy_dig_pj']:.2f} |")
+    return lines
+
+
+def demand_table(folder, table):
+    lines = ["| corner | rate (kS/s) | VDDA (nW) | VDDD (nW) | total (nW) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        woken, down = wake(folder, table, corner), power_down(folder, table, corner)
+        vdda, vddd = supplies(folder, corner)
+        for rate in RATES:
+            analog, digital = demand_power(rate, woken, down, vdda, vddd)
+            lines.append(f"| {corner} | {number(rate / 1e3)} | {1e9 * analog:.3g} | {1e9 * digital:.3g} | "
+                         f"{1e9 * (analog + digital):.3g} |")
+    return lines
+
+
+# MISMATCH STATISTICS
+
+def mismatch_section(path=ROOT / "doc" / "mismatch.md"):
+    """The first table of doc/mismatch.md, with the lines before it that name the run, and its generator."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, run make mc first")
+    lines = path.read_text(errors="replace").splitlines()
+    start = next((index for index, line in enumerate(lines[:-1]) if line.startswith("|")
+                  and re.match(r"^\|\s*:?-{3,}", lines[index + 1])), None)
+    if start is None:
+        raise MeasurementError(f"{path}: no markdown table")
+    end = start
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    generator = [match[1] for match in (re.match(r"Generated by (.+?)(?:;|\.(?:\s|$))", line) for line in lines[:start]) if match]
+    if not generator:
+        raise MeasurementError(f"{path}: no 'Generated by' line before its first table")
+    prose = [line for line in lines[:start] if not line.startswith(("#", "Generated by", "<!--"))]
+    while prose and not prose[0].strip():
+        prose.pop(0)
+    while prose and not prose[-1].strip():
+        prose.pop()
+    intro = f"From `doc/mismatch.md`, generated by {generator[0]}."
+    return [intro, ""] + prose + ([""] if prose else []) + lines[start:end]
+
+
 def commit(folder):
     done = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     return done.stdout.strip() or "unknown"
@@ -152,6 +277,10 @@ def document(folder):
                 .replace("{{results}}", "\n".join(results_table(table)))
                 .replace("{{transfer}}", "\n".join(transfer_table(folder)))
                 .replace("{{comparator}}", "\n".join(comparator_table(folder)))
+                .replace("{{power_down}}", "\n".join(power_down_table(folder, table)))
+                .replace("{{wake}}", "\n".join(wake_table(folder, table)))
+                .replace("{{demand}}", "\n".join(demand_table(folder, table)))
+                .replace("{{mismatch}}", "\n".join(mismatch_section()))
                 .replace("{{carry}}", "\n".join(carry_section())))
 
 
@@ -159,7 +288,7 @@ def main(argv):
     folder = Path(argv[0]) if argv else ROOT / "build" / "signoff" / "voudac"
     try:
         text = document(folder.resolve())
-    except (MeasurementError, KeyError, OSError) as error:
+    except (MeasurementError, KeyError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     (ROOT / "doc" / "datasheet.md").write_text(text)

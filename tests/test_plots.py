@@ -8,7 +8,7 @@ import pytest
 from synthetic import CYCLE, HIGH, behavioural, build
 
 PLOTS = Path(__file__).resolve().parents[1] / "doc" / "plots"
-NAMES = ["transfer", "linearity", "spectrum", "pulse_fit", "timing", "tdec"]
+NAMES = ["transfer", "linearity", "spectrum", "pulse_fit", "timing", "tdec", "wake"]
 
 
 def load(name):
@@ -230,3 +230,93 @@ def test_tdec_missing_point(tmp_path, capsys):
     tdec_run(tmp_path, "tt", (12, 9, 5), (11, 9, 6), drop="t_neg_2")
     assert load("tdec").main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
     assert "t_neg_2" in capsys.readouterr().err
+
+
+# WAKE FROM POWER-DOWN
+
+WAKE_EN = 0.505e-6
+WAKE_CLOCKS = 900
+
+
+def levels(time, spans, edge=0.2e-9):
+    """HIGH inside each (rise, fall) span, with linear edges centred on its times."""
+    value = np.zeros_like(time)
+    for rise, fall in spans:
+        value = np.maximum(value, np.interp(time, [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2],
+                                            [0, HIGH, HIGH, 0], left=0, right=0))
+    return value
+
+
+def wake_run(run, plot, clkc_shift=0.0, garble=False):
+    """A wake with en rising at WAKE_EN, a one-clock request 0.3 us later, the first clkc where the
+    power-on calibration must put it and valid WAKE_CLOCKS clocks after en. IDDA is 1 nA before en
+    and 2 uA after it, with a 20 uA spike of 1 ns inside clock 100."""
+    folder = run / "spec" / "wake" / "tt"
+    (folder / "wake").mkdir(parents=True)
+    clock = plot.CLOCK
+    valid = WAKE_EN + WAKE_CLOCKS * clock
+    first_clkc = (np.floor(WAKE_EN / clock) + 3 + 320 + 72) * clock + 1e-9 + clkc_shift
+    spike = WAKE_EN + 100 * clock + 5e-9
+    stop = valid + 0.15e-6
+    marks = [WAKE_EN, WAKE_EN + 0.3e-6, valid, first_clkc, spike, spike + 1e-9]
+    time = np.union1d(np.arange(0, stop, 5e-9), np.concatenate([[mark - 0.1e-9, mark + 0.1e-9] for mark in marks]))
+    en = levels(time, [(WAKE_EN, 1)])
+    start = levels(time, [(WAKE_EN + 0.3e-6, WAKE_EN + 0.3e-6 + clock)])
+    valid_trace = levels(time, [(valid, 1)])
+    clkc = levels(time, [(first_clkc + index * 80 * clock, first_clkc + (index * 80 + 8) * clock) for index in range(8)])
+    idda = -np.where(time < WAKE_EN, 1e-9, 2e-6) - levels(time, [(spike, spike + 1e-9)], edge=0.2e-9) / HIGH * 20e-6
+    supplies = [en, start, valid_trace, np.full_like(time, 1.8), idda, np.full_like(time, 1.8), np.full_like(time, -0.1e-6)]
+    header = "time v(xconv.en) v(xconv.start) v(xconv.valid) v(vdda) i(vdda) v(vddd) i(vddd)"
+    np.savetxt(folder / "wake" / "wake.dat", np.column_stack([time] + supplies), fmt="%.10e", header=header, comments="")
+    if garble:
+        lines = (folder / "wake" / "wake.dat").read_text().splitlines()
+        lines[50] = lines[50].replace(lines[50].split()[5], "abc")
+        (folder / "wake" / "wake.dat").write_text("\n".join(lines) + "\n")
+    cap = np.full_like(time, 0.79)
+    converter = [cap, np.full_like(time, 0.85), clkc, np.zeros_like(time), valid_trace] + [np.zeros_like(time)] * 8
+    header = "time " + " ".join(f"c{index}" for index in range(len(converter)))
+    np.savetxt(folder / "wake" / "startup.dat", np.column_stack([time] + converter), fmt="%.10e", header=header, comments="")
+    cells(folder, "voudac_core", extracted=True)
+
+
+def test_wake_draws(tmp_path, capsys):
+    plot = load("wake")
+    wake_run(tmp_path, plot)
+    out = tmp_path / "wake.png"
+    assert plot.main([str(tmp_path), "--out", str(out)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["clocks"] == pytest.approx(WAKE_CLOCKS, abs=1e-3)
+    assert figures["request_us"] == pytest.approx(0.3, abs=1e-4)
+    # 2 uA from 1.8 V for 900 clocks, and the spike's 20 fC
+    assert figures["energy_pj"] == pytest.approx(1.8 * (2e-6 * WAKE_CLOCKS * plot.CLOCK + 20e-15) * 1e12, rel=1e-3)
+    # the spike's charge spread over its clock
+    assert figures["idda_peak_ua"] == pytest.approx(2 + 20 / 15.625, rel=1e-3)
+    assert out.stat().st_size < 80_000
+
+
+def test_wake_off_schedule(tmp_path, capsys):
+    plot = load("wake")
+    wake_run(tmp_path, plot, clkc_shift=80 * plot.CLOCK)
+    assert plot.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
+    assert "schedule" in capsys.readouterr().err
+
+
+def test_wake_garbled(tmp_path, capsys):
+    plot = load("wake")
+    wake_run(tmp_path, plot, garble=True)
+    assert plot.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
+    assert "wake.dat" in capsys.readouterr().err
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_wake_without_request(tmp_path, capsys):
+    plot = load("wake")
+    wake_run(tmp_path, plot)
+    data = tmp_path / "spec" / "wake" / "tt" / "wake" / "wake.dat"
+    lines = data.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = "0"
+    data.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert plot.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
+    assert "request" in capsys.readouterr().err

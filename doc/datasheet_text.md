@@ -77,13 +77,57 @@ it.
 
 ![one conversion](timing.png)
 
+## Power-down and conversion on demand
+
+With EN low every static current from VDDA stops. The IREF pin is released, every cascode of
+both mirrors is turned off, and switches open the bias branches and the source of P's memory
+transistor. EN reaches the mirrors without a clock edge, so power-down also takes hold with the
+clock stopped. The memory gates float and drift while EN is low, and the power-on calibration
+after EN rises copies IREF afresh. The wake bench starts each memory gate at its off rail.
+
+For a conversion on demand, EN is taken high, then a request is made on START, and EN is taken
+low again once VALID has risen. A request read inside the power-on calibration is served by the
+conversion after it, 641 to 960 clocks later as in the table above.
+
+Power-down current and timing come from `pd` on the extracted core. The currents are means over
+1 us after settling, the delay runs from EN falling at the pin to en at both mirrors with no
+clock edge, and the time to power-down runs from EN falling until the VDDA current stays below
+100 nA.
+
+{{power_down}}
+
+The first conversion after EN rises comes from `wake` on the extracted core. The supplies are
+up and EN is low from the start, EN rises at 2.005 us and a one-clock request is read at
+2.3125 us, inside the power-on calibration. The energy is drawn from EN rising until VALID rises.
+
+{{wake}}
+
+The mean power at a low conversion rate is one wake's energy a conversion plus the power-down
+current times its supply for the rest of each period. This assumes that EN is taken low after
+each VALID and high again one wake ahead of the next result.
+
+{{demand}}
+
+The plot shows the wake bench at tt. The shaded span is the power-on calibration, and the VDDA
+current is averaged over each clock, so the switching spikes keep their charge.
+
+![wake from power-down](wake.png)
+
 ## Results
 
 Every row of the specification at each corner. The mismatch rows give the worst of 20
-fixed-seed samples at tt; power and the logic rows are held at tt only. The bench folder is
-`build/signoff/voudac/spec/BENCH/CORNER` of that run.
+fixed-seed samples at tt; power and the logic rows are held at tt only. The last five rows are
+the project's own, for power-down and wake, with their bounds in `signoff/voudac.toml`. The bench
+folder is `build/signoff/voudac/spec/BENCH/CORNER` of that run.
 
 {{results}}
+
+### Mismatch
+
+The P/N slope and intercept mismatch over fixed-seed mismatch samples of the pulse bench at each
+corner.
+
+{{mismatch}}
 
 ## Transfer function
 
