@@ -279,6 +279,14 @@ def wake_run(run, plot, clkc_shift=0.0, garble=False):
     cells(folder, "voudac_core", extracted=True)
 
 
+def zero_column(path, index):
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[index] = "0"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
 def test_wake_draws(tmp_path, capsys):
     plot = load("wake")
     wake_run(tmp_path, plot)
@@ -312,11 +320,14 @@ def test_wake_garbled(tmp_path, capsys):
 def test_wake_without_request(tmp_path, capsys):
     plot = load("wake")
     wake_run(tmp_path, plot)
-    data = tmp_path / "spec" / "wake" / "tt" / "wake" / "wake.dat"
-    lines = data.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        row[2] = "0"
-    data.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    zero_column(tmp_path / "spec" / "wake" / "tt" / "wake" / "wake.dat", 2)
     assert plot.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
     assert "request" in capsys.readouterr().err
+
+
+def test_wake_without_clkc(tmp_path, capsys):
+    plot = load("wake")
+    wake_run(tmp_path, plot)
+    zero_column(tmp_path / "spec" / "wake" / "tt" / "wake" / "startup.dat", 3)
+    assert plot.main([str(tmp_path), "--out", str(tmp_path / "x.png")]) == 1
+    assert "clkc never rises" in capsys.readouterr().err

@@ -44,7 +44,10 @@ def schedule(supplies, converter):
         raise MeasurementError("no request between en rising and the first valid")
     begin = (np.floor(en_rise / CLOCK) + RETIME) * CLOCK
     end = begin + CALIBRATION * CLOCK
-    clkc = converter.edges("clkc", float(np.max(converter["clkc"])) / 2)
+    high = float(np.max(converter["clkc"]))
+    if high < 0.5:
+        raise MeasurementError("clkc never rises")
+    clkc = converter.edges("clkc", high / 2)
     clkc = clkc[clkc > en_rise]
     expected = end + FIRST_CLKC * CLOCK
     if not clkc.size or abs(clkc[0] - expected) > EDGE_SLACK:
