@@ -22,7 +22,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 RTL = rtl/voudac_seq.sv rtl/voudac_cosim.sv
 LAYOUT = layout/draw.tcl layout/rdcm_p.tcl layout/rdcm_n.tcl layout/samp_tg.tcl layout/dac_cap.tcl layout/core.tcl
 
-.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry logic flow tdec plots datasheet test pytest signoff clean
+.PHONY: all venv rtl layout pex tran pulse iout comp loop startup conv skew crossings fit ramp agree carry mc logic flow tdec plots datasheet test pytest signoff clean
 
 all: rtl layout
 
@@ -97,6 +97,22 @@ agree: rtl layout venv
 # Inputs of the code transitions about the MSB carry on transistors at tt and ss_cold, outside CI.
 carry: rtl layout venv
 	PYTHONPATH=python python -m voudac.carry --jobs $(JOBS)
+
+# Mismatch yield of rows 2 and 3: the pulse bench with 100 samples at tt and 30 at ss_cold and at
+# ff_hot, each corner with its own seed (CI's samples use seed 0); writes doc/mismatch.md. Outside CI.
+# A sample that misses a row makes signoff sim fail, so its status is left to the table, which
+# fails on any sample without its figures.
+MC_RUNS = tt:100:1 ss_cold:30:2 ff_hot:30:3
+mc: layout venv
+	mkdir -p build/run
+	for run in $(MC_RUNS); do \
+		set -- $$(echo $$run | tr : ' '); \
+		signoff sim $(CONDITIONS) pulse --corner $$1 --samples $$2 --seed $$3 -j $(JOBS) \
+			--out build/run/mc-$$1 > build/run/mc-$$1.log 2>&1; \
+		tail -3 build/run/mc-$$1.log; \
+	done
+	PYTHONPATH=python python -m voudac.mismatch --command "make mc" \
+		$(foreach run,$(MC_RUNS),$(run):build/run/mc-$(firstword $(subst :, ,$(run))))
 
 # LOGIC
 logic: venv
