@@ -31,10 +31,10 @@ XGDD2 gd dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XBM1 sf mg bm1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; XBM1 and XBM2 make one 0.42/32 device, an eighth of XMM (about 85 nA)
 XBM2 bm1 mg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBF pb mg sf VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide, so sf sits close above the V_DSAT of XBM1
-XBP pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XAT mirrors it twice
+XBP pb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; XAT mirrors it four times
 
 * REGULATION AMPLIFIER
-XAT tail pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XBP
+XAT tail pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four times XBP, so the loop settles the cascode threshold step of a short pulse sooner
 XA1 a1 md tail VDDA sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 ad=0.97 as=0.97 pd=7.3 ps=7.3 ; four times XA2, so md settles about 60 mV above sf for XMM's margin
 XA2 a2 sf tail VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; XA2 to XA8 at four times the minimum area, as the offset sets XMM's margin (sigma about 25 mV)
 XA3 a1 a1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -39,18 +39,18 @@ XGDU3 gd up_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * REGULATION REFERENCE AND BIAS
 XBM sf mg VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W/L a tenth of XMM, about 70 nA of bias
 XBF nb mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
-XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XAT mirrors it twice
+XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; XAT mirrors it four times
 
 * REGULATION AMPLIFIER
-XAT tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XBN
-XA1 a1 md tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; nfet pair, as md and sf sit 0.3 V below VDDA
-XA2 a2 sf tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA3 a1 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; XA3 to XA6 1:1, so the second stage carries the tail current again
-XA4 a2 a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA5 a5 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA6 vg a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA7 a5 a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
-XA8 vg a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAT tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four times XBN, about 0.28 uA, so md recovers within CAL_N's first clocks from the kicks at the end of ref and the start of xfer
+XA1 a1 md tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; nfet pair, as md and sf sit 0.3 V below VDDA; XA1 to XA8 twice as wide as first drawn, as the offset sets XMM's margin
+XA2 a2 sf tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA3 a1 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62 ; XA3 to XA6 1:1, so the second stage carries the tail current again
+XA4 a2 a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA5 a5 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA6 vg a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA7 a5 a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
+XA8 vg a5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or more in every phase
 

@@ -165,7 +165,7 @@ set pmid {nf 1 w 0.84 l 1}
 place XCD nfet_01v8_lvt  2.6   8.95  w 0.84 l 0.5 nf 1 topc 0
 place XA8 pfet_01v8_lvt  5.33  9.15  {*}$pmid
 place XA7 pfet_01v8_lvt  8.23  9.15  {*}$pmid
-place XBP pfet_01v8_lvt  11.63 9.23  w 1 l 2 nf 1
+place XBP pfet_01v8_lvt  11.63 8.98  w 0.5 l 2 nf 1
 place XAT pfet_01v8_lvt  15.53 9.73  w 2 l 2 nf 1
 place XA1 pfet_01v8_lvt  18.93 10.41 w 3.36 l 1 nf 1
 place XA2 pfet_01v8_lvt  21.83 9.15  {*}$pmid
@@ -192,7 +192,7 @@ foreach x {4.89 7.515 10.415 14.315 19.6 21.115} {
 }
 rect locali 4.03 9.05 4.77 9.25
 rect locali 6.93 9.05 7.67 9.25
-rect locali 9.83 9.13 10.57 9.33
+rect locali 9.83 8.88 10.57 9.08
 rect locali 13.73 9.63 14.47 9.83
 
 # gate links and diodes
@@ -211,7 +211,7 @@ vias metal1 metal2 18.93 6.15
 wire metal2 0.2 18.93 6.15 18.93 8.3
 
 # risers into the channel
-foreach {x y1 y2} {5.975 9.15 18.005  8.875 9.15 18.005  12.775 9.23 16.25  18.285 11.0 13.25
+foreach {x y1 y2} {5.975 9.15 18.005  8.875 9.15 18.005  12.775 8.98 16.25  18.285 11.0 13.25
                    19.575 11.0 13.75  21.185 9.15 13.25  21.83 9.99 14.75  22.475 9.15 14.25
                    11.775 13.75 18.005  14.675 14.25 18.005} {
     vias metal1 metal2 $x $y1

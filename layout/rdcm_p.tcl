@@ -187,10 +187,10 @@ place_row 3.135 $lower bottom [list \
     [list XRI pfet_01v8_lvt {l 4 w 2 guard 1}] \
     [list XMM pfet_01v8_lvt {l 4 w 2 guard 1}] \
     [list XMMD pfet_01v8_lvt {l 4 w 2 guard 1}] space \
-    [list XA6 pfet_01v8_lvt [dict replace $amp w 1.26]] [list XA4 pfet_01v8_lvt [dict replace $amp w 1.26]] gap \
-    [list XA2 nfet_01v8_lvt [dict replace $amp w 0.84]] [list XA1 nfet_01v8_lvt [dict replace $amp w 0.84]] gap \
-    [list XA3 pfet_01v8_lvt [dict replace $amp w 1.26]] [list XA5 pfet_01v8_lvt [dict replace $amp w 1.26]] gap \
-    [list XA7 nfet_01v8_lvt [dict replace $amp w 0.84]] [list XA8 nfet_01v8_lvt [dict replace $amp w 0.84]]]
+    [list XA6 pfet_01v8_lvt [dict replace $amp w 2.52]] [list XA4 pfet_01v8_lvt [dict replace $amp w 2.52]] gap \
+    [list XA2 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA1 nfet_01v8_lvt [dict replace $amp w 1.68]] gap \
+    [list XA3 pfet_01v8_lvt [dict replace $amp w 2.52]] [list XA5 pfet_01v8_lvt [dict replace $amp w 2.52]] gap \
+    [list XA7 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA8 nfet_01v8_lvt [dict replace $amp w 1.68]]]
 place_row [expr {[edge XGDN3 right] - 1.065}] $lower bottom [list \
     [list XCD pfet_01v8_lvt {l 0.7 w 0.84 guard 1}] gap \
     [list XRX nfet_01v8_lvt {l 4 w 0.42 guard 1}] gap \
@@ -200,7 +200,7 @@ place_row [expr {[edge XGDN3 right] - 1.065}] $lower bottom [list \
 place_row 13.0 $upper bottom [list \
     [list XBM pfet_01v8_lvt {l 8 w 0.42 guard 1}] well \
     [list XBF pfet_01v8_lvt {l 2 w 4 guard 1}] gap \
-    [list XBN nfet_01v8_lvt {l 2 w 1 guard 1}] space \
+    [list XBN nfet_01v8_lvt {l 2 w 0.5 guard 1}] space \
     [list XAT nfet_01v8_lvt {l 2 w 2 guard 1}]]
 
 # CAPACITORS
@@ -512,7 +512,7 @@ vline $x $u4 [expr {[strip_bottom XBF] + 0.3}]
 via1 $x $u4
 
 # nb: XBF drain to the XBN diode, and the XBN/XAT gate bar
-hjump [R XBF] [L XBN] 18.9
+hjump [R XBF] [L XBN] [field XBN 1]
 set gy [gate_y XBN bottom]
 rect metal1 [expr {[L XBN] - 0.115}] [expr {$gy - 0.115}] [expr {[L XBN] + 0.27}] [strip_bottom XBN]
 rect metal1 [expr {[C XBN] - 0.98}] [expr {$gy - 0.115}] [expr {[C XAT] + 0.98}] [expr {$gy + 0.115}]
