@@ -12,9 +12,9 @@ XDP mg cal_p mg VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * CASCODES
 XCI IREF gi md VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide for a low V_DSAT, since in CAL_P it has only V_SG - V_SD of XMM (67 mV margin at ff hot)
-XCX XNODE gx md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; four times the minimum area, as vg must step by the threshold difference of two cascodes at every steering edge
-XCO OUT go md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as XCX and XCD, so vg and md do not move between phases
-XCD xr gd md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCX XNODE gx md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; 16 times the minimum area, as vg must step by the threshold difference of two cascodes at every edge, and a 1-clock pulse ends before the loop has taken that step
+XCO OUT go md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; same as XCX and XCD, so vg and md do not move between phases
+XCD xr gd md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * CASCODE GATE STEERING
 XGIN vg ref gi VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as each steering switch only carries the charge of one cascode gate
@@ -57,7 +57,7 @@ XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or 
 * KICK COMPENSATION
 * The OUT cascode gate joins vg from VDDA at each up edge and kicks vg by about 0.12 V, which
 * drives md toward VDDA and costs charge through XMM. This channel is released onto vg as up_b falls.
-XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; sized on the extracted core, where the wiring of go nearly doubles the up-edge kick, to centre the pulse-length error between the sf and fs corners at -40 C
+XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=3.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 ; sized at tt on the extracted core for B_P near B_N, since the larger XCO gate and the wiring of go kick vg harder
 
 * IREF PARKING
 XRI ri IREF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage

@@ -174,10 +174,10 @@ place_row 0.3 $row centre [list \
     [list XGOP pfet_01v8 $sw] [list XGOU pfet_01v8 $sw]]
 
 # At l = 3.15 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
-device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.1 guard 1
+device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.45 guard 1
 
 # OUT cascode in the inner bottom corner
-device XCO pfet_01v8_lvt 57.9 2.0 l 0.7 w 0.84 guard 1
+device XCO pfet_01v8_lvt 57.9 2.0 l 1.4 w 1.68 guard 1
 
 # CASCODES, MEMORY AND AMPLIFIER
 # XRI, a copy of XMM, and the shorted dummy XMMD flank the memory transistor.
@@ -191,10 +191,10 @@ place_row 3.135 $lower bottom [list \
     [list XA2 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA1 nfet_01v8_lvt [dict replace $amp w 1.68]] gap \
     [list XA3 pfet_01v8_lvt [dict replace $amp w 2.52]] [list XA5 pfet_01v8_lvt [dict replace $amp w 2.52]] gap \
     [list XA7 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA8 nfet_01v8_lvt [dict replace $amp w 1.68]]]
-place_row [expr {[edge XGDN3 right] - 1.065}] $lower bottom [list \
-    [list XCD pfet_01v8_lvt {l 0.7 w 0.84 guard 1}] gap \
+place_row [expr {[edge XGDN3 right] - 1.415}] $lower bottom [list \
+    [list XCD pfet_01v8_lvt {l 1.4 w 1.68 guard 1}] gap \
     [list XRX nfet_01v8_lvt {l 4 w 0.42 guard 1}] gap \
-    [list XCX pfet_01v8_lvt {l 0.7 w 0.84 guard 1}]]
+    [list XCX pfet_01v8_lvt {l 1.4 w 1.68 guard 1}]]
 
 # BIAS
 place_row 13.0 $upper bottom [list \
@@ -475,9 +475,9 @@ span $t5 [edge XXN3 right] 59.0
 # go runs on T0 under the VDDA track, clear of vg on T2, and reaches XCO's bottom gate contact,
 # so md leaves its source straight up.
 span $t0 [edge XGON right] 56.1
-vline 56.1 1.26 $t0
+vline 56.1 [gate_y XCO bottom] $t0
 via1 56.1 $t0
-hjump 56.1 [C XCO] 1.26
+hjump 56.1 [C XCO] [gate_y XCO bottom]
 rise [edge XCO left] [field XCO 1] $u1
 tie 58.2 [ring XCO top] h
 vline 58.2 [ring XCO top] $t1
