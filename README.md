@@ -168,7 +168,9 @@ bench, `make flow` takes the sequencer through the OpenROAD flow into `build/flo
 300 ps early, in turn, `make layout` writes `build/layout/voudac_core.gds`, `make pex` runs
 DRC, LVS and extraction of the core, `make crossings` writes `doc/crossings.md`, `make carry`
 writes `doc/carry.md` (code widths about the MSB carry on transistors, about an hour on four
-cores) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
+cores), `make mc` writes `doc/mismatch.md` (rows 2 and 3 over 100 mismatch samples at tt and
+30 at ss_cold and ff_hot, each corner with its own seed, about 45 minutes on four cores with
+`JOBS=4`) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
 
 `make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
 gave the figures above took 29 min 23 s and 174 CPU-minutes on 8 cores. Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.

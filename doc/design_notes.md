@@ -277,3 +277,68 @@ The model's harness first had a timescale of 1 ns/1 ps, so its half period of 7.
 rounded and the clock ran at 15.626 ns (found while the logic bench was written, at 1 ns/1 fs).
 A period error moves the model only through its droop term, since it counts pulses in clocks, but the harness now
 uses 1 ns/1 fs like the logic bench, so both run at 64 MHz exactly.
+
+## Mismatch spread of rows 2 and 3
+
+CI's 20 samples (seed 0) met rows 2 and 3, but 30 samples at tt with seed 1 on the extracted
+core (`signoff sim conditions/voudac.toml pulse --corner tt --samples 30 --seed 1`, commit
+978c2ca) gave |mean| + 3 sigma of 0.745 % for the slope mismatch and 0.117 mV for the
+intercept mismatch, both signed P less N. The worst samples were 0.80 % (10014) and -0.086 mV
+(10008). S_N spread twice as much as S_P (0.39 % against 0.15 % of S). We copied each sample's
+deck, kept its mismatch draw, saved md, sf, vg, mg, go, gd and gx of both mirrors and XNODE,
+and measured them at fixed clocks of the conversion.
+
+**Slope.** At the end of ref and again at the start of xfer, a cascode gate that rested at
+VDDA joins P's vg, so vg is kicked up by about 0.2 V and md rises to within 20 to 80 mV of
+VDDA. XMM leaves saturation and P's current is missing until the amplifier has pulled vg back.
+Meanwhile N's XNODE cascode pulls XNODE down (to 0.33 V in sample 10014), and cal_n joins
+N's hold node to it.
+N's copy then has the rest of CAL_N to recover.
+
+- The slope mismatch follows how far XNODE still moves in the last 10 clocks of CAL_N
+  (correlation 0.97) and P's amplifier offset, read as md less sf (0.80, sigma 26 mV).
+- Sample 10014 (offset +45 mV) took about 15 clocks to bring md back, its N hold node fell by
+  50 mV, XNODE still rose by 4 mV in those last 10 clocks, and its slope mismatch was +0.80 %.
+  Sample 10017 (offset -67 mV) recovered in about 5 clocks and gave -0.25 %.
+- N's hold step (sigma 0.11 mV) and droop hardly correlate with the slope (0.10 and 0.0), so
+  N's own copy is not the cause.
+
+**Intercept.** B_P follows the step that vg takes between P's dump and OUT cascodes, their
+threshold difference (sigma 17.6 mV, correlation 0.91, 1.25 uV of B_P a mV), and B_N follows
+N's step (sigma 9.0 mV, 0.85, 1.74 uV a mV). B_P also follows P's 1-clock step (0.93), which
+spreads from 1.18 to 1.37 mV. We read this as the loop not having taken the step when a
+1-clock pulse ends: 1.25 uV of B_P a mV is what about 25 fF on md would leave in that pulse,
+through the fit's weight on it.
+
+We tried each change first by editing the device sizes in every sample's extracted netlist, so
+each sample kept its draw (same seeds, tt):
+
+| attempt | samples | slope bound | intercept bound | notes |
+|---|---|---|---|---|
+| as drawn at 978c2ca | 30 | 0.745 % | 0.117 mV | |
+| as drawn, first 20 of those | 20 | 0.813 % | 0.126 mV | reference for the rows below |
+| 1: P's amplifier at four times the area (W and L doubled) | 30 | 0.536 % | 0.152 mV | slower loop: B_P mean +0.041, sigma 0.037 mV |
+| 2: as 1, with P's tail current doubled | 20 | 0.400 % | 0.126 mV | slope sigma 0.076 %, mean -0.171 % |
+| 2a: P's tail current doubled alone | 20 | 0.451 % | 0.138 mV | B_P mean -0.018 mV |
+| 3: as 2, with N's tail current doubled | 20 | 0.377 % | 0.098 mV | B_N sigma 0.020 to 0.016 mV |
+| 4: P's amplifier twice as wide, both tails doubled, cascodes of both mirrors at four times the area, XKO as before | 20 | 0.403 % | 0.177 mV | B_P sigma 0.010 mV, but B_P mean -0.044 and B_N mean +0.067 mV |
+
+The tail current is what lets P bring md back before N's copy settles, and the smaller offset
+narrows what is left. Larger cascodes halve B_P's spread, but their gates kick vg harder, so
+XKO had to grow with them. N's larger cascodes did not narrow B_N and were left out.
+
+The fix, drawn in both mirrors:
+
+- P's amplifier devices XA1 to XA8 twice as wide at the same length (offset down by about
+  1.4 times; the core's area did not change).
+- XBN in P and XBP in N at 0.5/2 instead of 1/2, so each XAT carries four times its bias
+  branch (about 0.28 uA instead of 0.14 uA). That adds about 0.28 uA, 0.5 uW, to the analog
+  supply at tt, by the tail ratios; `conv` has not measured it yet.
+- P's cascodes XCD, XCX and XCO at 1.68/1.4 instead of 0.84/0.7.
+- P's XKO at 1.45/3.15 instead of 1.1/3.15, swept on the extracted netlist at tt (1.3, 1.45,
+  1.6, 1.8 um gave B_P of -0.024, +0.006, +0.038 and +0.082 mV against B_N of +0.003 mV).
+  At 1.45 um the intercept mismatch is 0.002, 0.010 and 0.016 mV at tt, ss_cold and ff_hot.
+
+P's loop in the up phase is faster and has less phase margin: 49.0, 54.0 and 48.3 deg at tt,
+ss_cold and ff_hot against 68.3 deg or more before (`loop`, with the extracted wiring of md
+and vg of the new drawing). The statistics of the final circuit are in `doc/mismatch.md`.
