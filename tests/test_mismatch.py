@@ -96,6 +96,8 @@ def test_report_names_the_run_and_the_verdicts(tmp_path):
     text = mismatch.report([("tt", "1", "build/run/mc-tt", samples)], "make mc", "abc1234",
                            {"slope": 0.5, "intercept": 0.08})
     assert "`make mc`" in text and "abc1234" in text and "voudac.mismatch" in text
+    header = [line for line in text.splitlines() if line.startswith("| corner | figure | mean")][0]
+    assert len(header.replace("\\|", "").split("|")) == 11
     rows = [line for line in text.splitlines() if line.startswith("| tt | P/N intercept mismatch, P less N")]
     # sigma 0.0424, bound 0.127 mV against 0.08 mV
     assert "missed" in rows[0]

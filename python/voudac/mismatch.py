@@ -115,7 +115,7 @@ def report(runs, command, revision, limits, note=""):
         lines.append(f"| {corner} | {len(samples)} | {seed} | `{folder}` |")
 
     lines += ["", "## Rows 2 and 3", "",
-              "| corner | figure | mean | sigma | worst | worst sample | |mean| + 3 sigma | limit | bound |",
+              "| corner | figure | mean | sigma | worst | worst sample | \\|mean\\| + 3 sigma | limit | bound |",
               "|---|---|---|---|---|---|---|---|---|"]
     for corner, _, _, samples in runs:
         for key, row, title, unit in FIGURES:
@@ -152,10 +152,11 @@ def main(argv):
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--out", default=str(ROOT / "doc" / "mismatch.md"))
     parser.add_argument("--note", default="", help="a closing paragraph")
+    parser.add_argument("--revision", help="the commit the runs were made at, when it is no longer HEAD")
     args = parser.parse_args(argv)
     try:
         runs = [(corner, seed, folder, read_run(folder, corner, count)) for corner, count, seed, folder in args.runs]
-        text = report(runs, args.command, commit(), row_limits(), args.note)
+        text = report(runs, args.command, args.revision or commit(), row_limits(), args.note)
     except (MeasurementError, OSError, KeyError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

@@ -341,4 +341,17 @@ The fix, drawn in both mirrors:
 
 P's loop in the up phase is faster and has less phase margin: 49.0, 54.0 and 48.3 deg at tt,
 ss_cold and ff_hot against 68.3 deg or more before (`loop`, with the extracted wiring of md
-and vg of the new drawing). The statistics of the final circuit are in `doc/mismatch.md`.
+and vg of the new drawing).
+
+`make mc JOBS=4` on the drawn fix (commit 8599f5c, `doc/mismatch.md`) gives |mean| + 3 sigma of
+0.353, 0.350 and 0.313 % for the slope and 0.077, 0.063 and 0.078 mV for the intercept at tt
+(100 samples), ss_cold and ff_hot (30 each). Both rows are met at every corner, but the
+intercept misses the 0.055 mV target everywhere and the slope the 0.35 % target at tt by
+0.003 %.
+
+- Centring B_P with XKO brought back part of its spread: with XKO as before, B_P's sigma was
+  0.010 mV (attempt 4) and P's fit residual 0.003 mV rms at tt, against 0.020 mV and 0.049 mV
+  rms at 1.45 um, where B_P is centred. The kick compensation's own transient is the next
+  thing to look at for the intercept.
+- The slope's mean (P less N, -0.15 % at tt) is the circuit's own P/N error, 0.154 % without
+  mismatch; its spread is now 0.07 %.
