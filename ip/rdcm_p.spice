@@ -12,9 +12,9 @@ XDP mg cal_p mg VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * CASCODES
 XCI IREF gi md VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide for a low V_DSAT, since in CAL_P it has only V_SG - V_SD of XMM (67 mV margin at ff hot)
-XCX XNODE gx md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; four times the minimum area, as vg must step by the threshold difference of two cascodes at every steering edge
-XCO OUT go md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as XCX and XCD, so vg and md do not move between phases
-XCD xr gd md VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCX XNODE gx md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; 16 times the minimum area, as vg must step by the threshold difference of two cascodes at every edge, and a 1-clock pulse ends before the loop has taken that step
+XCO OUT go md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; same as XCX and XCD, so vg and md do not move between phases
+XCD xr gd md VDDA sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1.4 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * CASCODE GATE STEERING
 XGIN vg ref gi VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as each steering switch only carries the charge of one cascode gate
@@ -39,25 +39,25 @@ XGDU3 gd up_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * REGULATION REFERENCE AND BIAS
 XBM sf mg ms VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; W/L a tenth of XMM, about 70 nA of bias
 XBF nb mg sf sf sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so sf sits about 0.3 V below VDDA and sets V_SD of XMM
-XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; XAT mirrors it twice
+XBN nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; XAT mirrors it four times
 
 * REGULATION AMPLIFIER
-XAT tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice XBN
-XA1 a1 md tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; nfet pair, as md and sf sit 0.3 V below VDDA
-XA2 a2 sf tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XA3 a1 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 ; XA3 to XA6 1:1, so the second stage carries the tail current again
-XA4 a2 a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA5 a5 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA6 vg a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XA7 a5 a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
-XA8 vg a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAT tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four times XBN, about 0.28 uA, so md recovers within CAL_N's first clocks from the kicks at the end of ref and the start of xfer
+XA1 a1 md tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; nfet pair, as md and sf sit 0.3 V below VDDA; XA1 to XA8 twice as wide as first drawn, as the offset sets XMM's margin
+XA2 a2 sf tail VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA3 a1 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62 ; XA3 to XA6 1:1, so the second stage carries the tail current again
+XA4 a2 a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA5 a5 a1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA6 vg a2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XA7 a5 a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; XA7 mirrors the current of XA5 into XA8, the pull-down of vg
+XA8 vg a5 as VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or more in every phase
 
 * KICK COMPENSATION
 * The OUT cascode gate joins vg from VDDA at each up edge and kicks vg by about 0.12 V, which
 * drives md toward VDDA and costs charge through XMM. This channel is released onto vg as up_b falls.
-XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; sized on the extracted core, where the wiring of go nearly doubles the up-edge kick, to centre the pulse-length error between the sf and fs corners at -40 C
+XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=3.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 ; sized at tt on the extracted core for B_P near B_N, since the larger XCO gate and the wiring of go kick vg harder
 
 * IREF PARKING
 XRI ri IREF rs VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage
@@ -78,7 +78,7 @@ XXN3 xs2 up_b XNODE VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.1
 XPM ms en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds XMM and XBM alike, so its drop of about 3 mV moves mg but neither the bias nor XMM's margin; L 0.5 to leak a few nA at ff hot
 XPR rs en_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; releases IREF; as XPM, so XRI stays a copy of XMM and IREF parks where it did
 XPV vg en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 0.5 as XGIP, since in operation it is off with V_SG = 0 on vg
-XPS as en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as XA5 leaks 57 nA at ff hot even with a1 at VDDA; drops under 1 mV of their 0.14 uA
+XPS as en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; opens XA7 and XA8, as XA5 leaks 57 nA at ff hot even with a1 at VDDA; drops under 1 mV of their 0.28 uA
 XPN nb en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; drawn as XPS; left floating, nb decays through XBN for microseconds and the tail leaks meanwhile
 
 .ends rdcm_p

@@ -174,10 +174,10 @@ place_row 0.3 $row centre [list \
     [list XGOP pfet_01v8 $sw] [list XGOU pfet_01v8 $sw]]
 
 # At l = 3.15 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
-device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.1 guard 1
+device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.45 guard 1
 
 # OUT cascode in the inner bottom corner
-device XCO pfet_01v8_lvt 57.9 2.0 l 0.7 w 0.84 guard 1
+device XCO pfet_01v8_lvt 57.9 2.0 l 1.4 w 1.68 guard 1
 
 # CASCODES, MEMORY AND AMPLIFIER
 # XRI, a copy of XMM, and the shorted dummy XMMD flank the memory transistor.
@@ -187,20 +187,20 @@ place_row 3.135 $lower bottom [list \
     [list XRI pfet_01v8_lvt {l 4 w 2 guard 1}] \
     [list XMM pfet_01v8_lvt {l 4 w 2 guard 1}] \
     [list XMMD pfet_01v8_lvt {l 4 w 2 guard 1}] space \
-    [list XA6 pfet_01v8_lvt [dict replace $amp w 1.26]] [list XA4 pfet_01v8_lvt [dict replace $amp w 1.26]] gap \
-    [list XA2 nfet_01v8_lvt [dict replace $amp w 0.84]] [list XA1 nfet_01v8_lvt [dict replace $amp w 0.84]] gap \
-    [list XA3 pfet_01v8_lvt [dict replace $amp w 1.26]] [list XA5 pfet_01v8_lvt [dict replace $amp w 1.26]] gap \
-    [list XA7 nfet_01v8_lvt [dict replace $amp w 0.84]] [list XA8 nfet_01v8_lvt [dict replace $amp w 0.84]]]
-place_row [expr {[edge XGDN3 right] - 1.065}] $lower bottom [list \
-    [list XCD pfet_01v8_lvt {l 0.7 w 0.84 guard 1}] gap \
+    [list XA6 pfet_01v8_lvt [dict replace $amp w 2.52]] [list XA4 pfet_01v8_lvt [dict replace $amp w 2.52]] gap \
+    [list XA2 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA1 nfet_01v8_lvt [dict replace $amp w 1.68]] gap \
+    [list XA3 pfet_01v8_lvt [dict replace $amp w 2.52]] [list XA5 pfet_01v8_lvt [dict replace $amp w 2.52]] gap \
+    [list XA7 nfet_01v8_lvt [dict replace $amp w 1.68]] [list XA8 nfet_01v8_lvt [dict replace $amp w 1.68]]]
+place_row [expr {[edge XGDN3 right] - 1.415}] $lower bottom [list \
+    [list XCD pfet_01v8_lvt {l 1.4 w 1.68 guard 1}] gap \
     [list XRX nfet_01v8_lvt {l 4 w 0.42 guard 1}] gap \
-    [list XCX pfet_01v8_lvt {l 0.7 w 0.84 guard 1}]]
+    [list XCX pfet_01v8_lvt {l 1.4 w 1.68 guard 1}]]
 
 # BIAS
 place_row 13.0 $upper bottom [list \
     [list XBM pfet_01v8_lvt {l 8 w 0.42 guard 1}] well \
     [list XBF pfet_01v8_lvt {l 2 w 4 guard 1}] gap \
-    [list XBN nfet_01v8_lvt {l 2 w 1 guard 1}] space \
+    [list XBN nfet_01v8_lvt {l 2 w 0.5 guard 1}] space \
     [list XAT nfet_01v8_lvt {l 2 w 2 guard 1}]]
 
 # CAPACITORS
@@ -468,9 +468,9 @@ span $t5 [edge XXN3 right] 59.0
 # go runs on T0 under the VDDA track, clear of vg on T2, and reaches XCO's bottom gate contact,
 # so md leaves its source straight up.
 span $t0 [edge XGON right] 56.1
-vline 56.1 1.26 $t0
+vline 56.1 [gate_y XCO bottom] $t0
 via1 56.1 $t0
-hjump 56.1 [C XCO] 1.26
+hjump 56.1 [C XCO] [gate_y XCO bottom]
 rise [edge XCO left] [field XCO 1] $u1
 tie 58.2 [ring XCO top] h
 vline 58.2 [ring XCO top] $t1
@@ -500,7 +500,7 @@ vline $x $u4 [expr {[strip_bottom XBF] + 0.3}]
 via1 $x $u4
 
 # nb: XBF drain to the XBN diode, and the XBN/XAT gate bar
-hjump [R XBF] [L XBN] 18.9
+hjump [R XBF] [L XBN] [field XBN 1]
 set gy [gate_y XBN bottom]
 rect metal1 [expr {[L XBN] - 0.115}] [expr {$gy - 0.115}] [expr {[L XBN] + 0.27}] [strip_bottom XBN]
 rect metal1 [expr {[C XBN] - 0.98}] [expr {$gy - 0.115}] [expr {[C XAT] + 0.98}] [expr {$gy + 0.115}]
