@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case and changed
 the plan. A second reading of the plan against the specification added R10, the first
-transistor runs R11 and R12, and a reading of the work orders R13 to R15 and the two
-fresh-machine findings F1 and F2. The last column says which test or run covers each
+transistor runs R11 and R12, a reading of the work orders R13 to R15 and the two
+fresh-machine findings F1 and F2. A review of the modes beyond the specification (power-down,
+conversion on demand) added R18 to R20 and R23 to R25; R16, R17, R21 and R22 belong to the
+offset calibration, gain trim and drawn macro, which are not built yet. The last column says which test or run covers each
 finding, and whether it has run. Figures of R1 to R9 are from the transistor-level
 schematic, before the core was drawn; the README's results table gives the present figures
 and the run that made each.
@@ -29,9 +31,9 @@ and the run that made each.
        gating switches hand the amplifier output to the chosen cascode's gate. No node
        joined to CAP moves at an edge. Common intercept target 0.03 mV.
      - ``pulse`` prints b_p, b_n, bc, dt_p and dt_n from CAP at 0.77 and 0.93 V. Ran at tt,
-       ss_cold and ff_hot: bc is -0.0028, -0.0025 and -0.0039 mV. A planted fault that ties a
-       dump to a rail must move ``model.dnl_lsb``. The model is not built, so that fault is
-       pending.
+       ss_cold and ff_hot: bc is -0.0028, -0.0025 and -0.0039 mV. With steering at the cascode
+       gates no dump can be tied to a rail (R13), so the circuit fault that must move
+       ``model.dnl_lsb`` is N's hold dummy on cal_n, which fails ``spec:dnl`` in every CI run.
    * - R2
      - The plan's DNL formula was wrong, and the same-sign intercept had no budget.
        B_P = B_N = 0.08 mV passes row 3 and still gives DNL 0.45 LSB. Both pulses 0.6 ns
@@ -41,7 +43,7 @@ and the run that made each.
        pulse-length errors, so each is held to 0.2 ns.
      - pytest of the pulse fit (tests/test_pulse.py): known S and signed B in both orders,
        a factor of 2 and a swapped sign, both pulses 0.6 ns long (must exceed 0.08 mV),
-       and missing or garbled input. Runs in CI. Model DNL is pending.
+       and missing or garbled input. Runs in CI, as does ``model`` (DNL at every corner).
    * - R3
      - Start-up from N's gate at VSS at ss cold needs about 1 us of CAL_N against 0.56 us.
        The IREF pin's 0.5 pF alone needs 0.53 us of CAL_P. A long reset at 85 C droops the
@@ -52,8 +54,8 @@ and the run that made each.
        phases. The power-on cycle ends with the pattern of a normal cycle 0 (see R12).
      - ``startup`` from the four rail combinations of the two memory gates, and with RST_N
        pulsed inside CAL_N. Ran at tt, ss_cold and ff_hot: the worst case gives 0.071, 0.148
-       and 0.074 %. The logic bench that checks the power-on
-       cycle's length and valid is pending.
+       and 0.074 %. The logic bench checks the power-on cycle's 320 clocks and valid low
+       through it, after RST_N and after en, in every CI run.
    * - R4
      - IREF compliance. At ss cold and 1.71 V the IREF pin sits near 0.83 V, and sizing P
        to lift it starves the diode path at ff hot.
@@ -73,7 +75,8 @@ and the run that made each.
      - ``make skew``: the pulse bench with 300 ps added to each control path in turn, run
        outside CI. Ran at tt, 300 ps late and early on each of ref, cal_p, xfer, cal_n,
        up, dn and samp: slope mismatch moved by at most 0.0008 % (xfer early) and the
-       intercept by at most 0.00002 mV. The logic bench that asserts the nesting is pending.
+       intercept by at most 0.00002 mV. The logic bench asserts the nesting in every mode
+       (free-running, on request, after en) in every CI run.
    * - R6
      - XFER sits at N's V_GS while pulses run at 0.77 to 0.93 V, so the two mirrors'
        output-resistance errors add. With 250 MOhm that is 0.3 to 0.5 % of slope at ff hot.
@@ -99,7 +102,8 @@ and the run that made each.
      - Degrades the SNDR stretch row
      - Comparator noise target 0.15 mV rms; VCM capacitor of at least 2 pF.
      - ``comp`` prints a .noise estimate, labelled as such. Ran: 103, 77 and 131 uV rms at
-       tt, ss_cold and ff_hot. Feeding it into the model is pending.
+       tt, ss_cold and ff_hot. The model draws its comparator noise from that estimate in
+       every CI run.
    * - R9
      - The sampling switch was budgeted at mid-supply, but at ss cold its on-resistance
        peaks near 1.0 V.
@@ -179,6 +183,61 @@ and the run that made each.
        schematics itself, with the extracted wiring capacitance of md, vg, mg, XNODE and
        IREF added, and prints the diode path's saturation margin in CAL_P.
      - ``iout`` on the extracted core and ``loop`` at every corner in CI.
+   * - R18
+     - An offset conversion in every whole-converter run lengthens each start-up case from
+       16.6 to 29.1 us and ``conv`` and ``agree`` by 30 %, which CI cannot afford.
+     - Breaks the CI limits
+     - Every bench of a locked row runs with en and start high, so no mode adds to them. The
+       wake figure comes from one extra run a corner. The mismatch samples of ``pulse`` run
+       the four pulse lengths of the fit (64, 16, 4 and 1 clocks).
+     - The closing note records the CPU time of each bench of the CI run.
+   * - R19
+     - A power-down switch on a memory gate has no leakage budget. An off pull-up on P's mg
+       holds about 0.5 V of V_SG at ff_hot and leaks about 1 nA, where the hold allows about
+       1.6 pA.
+     - Threatens row 2
+     - No switch touches either mg. Each vg goes to its off rail (XPV), which turns every
+       cascode off. Switches open P's common source of XMM and XBM (XPM), XRI's source
+       (XPR), P's second stage (XPS) and N's bias branch (XPB), and XPN and XPU take the bias
+       gates to their rails. The power-on calibration starts from any gate voltage.
+     - Rows 1 to 3 and ``loop`` on the redrawn extracted core at every corner, the 20
+       mismatch samples, ``pd`` at every corner and ``wake`` from gates at their off rails,
+       in every CI run.
+   * - R20
+     - Read as a level at the end of cycle 0, a request at clock 81 gets valid only at clock
+       1,520, and a one-clock request between two reads is lost.
+     - Breaks a goal of the plan
+     - start is latched at every rising edge and the latch clears as cycle 1 begins; a
+       request on that edge is kept for the next conversion. Cycle 0 repeats without a
+       request. Valid follows within 641 to 720 clocks when idle and within 1,440 during a
+       conversion.
+     - The logic bench: one-clock requests at every clock of an idle cycle 0 and of a
+       conversion, and in the power-on cycle, each served exactly once within its latency.
+       ``wake`` serves a request made in the power-on cycle on transistors.
+   * - R23
+     - The first power-down slip (an amplifier switch on the wrong phase) is hidden, because
+       every amplifier current copies the bias branch, which power-down opens anyway.
+     - Planted fault not catchable
+     - tests/faults/iref_release_on_en.patch: the switch in XRI's source that releases IREF
+       (XPR) takes its gate from en instead of en_b, in P's netlist and layout alike, so in
+       power-down the bench's 0.64 uA sink draws through XRI.
+     - The ``[[fault]]`` fails ``spec:pd`` in every CI run. By hand on the patched extracted
+       core: 655, 651 and 670 nA at tt, ss_cold and ff_hot.
+   * - R24
+     - The same CI took 174 CPU-minutes on one machine of this kind and 395 on another, so a
+       2-core machine of the slower sort cannot land within 120 minutes.
+     - CI cannot land
+     - CI is held to 90 CPU-minutes on the project's own machine. The pulse bench runs four
+       pulse lengths at reltol 1e-4 with a 4 ns step ceiling; the converter benches are clocked
+       by an event source, which halves their run time; new faults aim at short benches.
+     - The closing note records the wall time and the CPU time of each bench.
+   * - R25
+     - Entering the start-up case with P at VDDA and N at VSS through en would narrow the
+       locked start-up row, which names the first conversion after the supplies rise and RST_N
+       is released, each gate at either rail.
+     - Narrows a locked row
+     - ``startup`` keeps its five cases; ``wake`` is one more run a corner.
+     - ``startup`` and ``wake`` at every corner in every CI run.
    * - F1
      - ``make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955`` stopped at once on a fresh
        machine: make exported TEMP, and iverilog took it as its temporary folder. CI
