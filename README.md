@@ -2,8 +2,9 @@
 
 Voudac is an 8-bit successive-approximation ADC hard block for SKY130, built around a
 single 8 pF MIM capacitor. It converts inputs about VCM = 0.85 V (0.69 to 1.01 V in the
-specification; the untrimmed full scale is 0.30 V at typical) at 80 kS/s for about 5.5 uW of
-analog power. The datasheet is [doc/datasheet.md](doc/datasheet.md). The capacitor holds the sampled input and is also the DAC: a
+specification; the untrimmed full scale is 0.30 V at typical) at 80 kS/s for about 6.9 uW of
+analog power. EN powers it down to a few nanoamperes without a clock, and START asks for one
+conversion at a time, so a read at 1 kS/s from power-down averages under 0.1 uW. The datasheet is [doc/datasheet.md](doc/datasheet.md). The capacitor holds the sampled input and is also the DAC: a
 P and an N regulated dynamic current mirror charge or discharge it with 0.64 uA through
 pulses of 64 down to 1 clock of 64 MHz, about 1.2 mV (1 LSB) per clock.
 
@@ -14,14 +15,14 @@ is steered on the regulated side, through one cascode per destination, so no nod
 switch joins to the capacitor moves at a pulse edge.
 
 ```
-                 VDDA                                        VDDD
-                  |                                            |
-  IREF --->--[ rdcm_p ]--XNODE--[ rdcm_n ]      CLK, RST_N -->[ voudac_seq ]--> data[7:0], valid
-               |    \ up          dn /  |                      | samp ref cal_p xfer cal_n up dn clkc
-               |     +----- CAP ----+   |                      v
-  VIN --5k--[ samp_tg ]---- CAP ---[ dac_cap 8 pF ]      [ kit buffers ] --> every switch
-                              |                                ^
-  VCM -10k--+-------------[ strongarm ]--[ srlatch ]-----------+ comp (1: CAP above VCM)
+                 VDDA                                               VDDD
+                  |                                                   |
+  IREF --->--[ rdcm_p ]--XNODE--[ rdcm_n ]   CLK, RST_N, EN, START -->[ voudac_seq ]--> data[7:0], valid
+               |    \ up          dn /  |                             | samp ref cal_p xfer cal_n up dn clkc
+               |     +----- CAP ----+   |                             v
+  VIN --5k--[ samp_tg ]---- CAP ---[ dac_cap 8 pF ]      EN -->[ kit buffers ] --> every switch, en, en_b
+                              |                                       ^
+  VCM -10k--+-------------[ strongarm ]--[ srlatch ]------------------+ comp (1: CAP above VCM)
             |
         [ vcm_cap 2.6 pF ]
 
