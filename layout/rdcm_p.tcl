@@ -598,10 +598,11 @@ via1 [edge XPN left] 23.0
 vline [edge XPN left] 23.0 $y
 
 set x [ring XA7 right]
+set top [expr {[gate_y XA7 top] + 0.6}]
 via1 $x $jy
-stub $x $jy 14.0
-via1 $x 14.0
-vline $x 14.0 $y
+stub $x $jy $top
+via1 $x $top
+vline $x $top $y
 
 # VSS of XPN and XPS from u3
 set x [expr {[C XA8] + 0.7}]

@@ -436,3 +436,17 @@ intercept misses the 0.055 mV target everywhere and the slope the 0.35 % target 
   thing to look at for the intercept.
 - The slope's mean (P less N, -0.15 % at tt) is the circuit's own P/N error, 0.154 % without
   mismatch; its spread is now 0.07 %.
+
+## Power-down switch of P's second stage after the wider amplifier
+
+After the power-down switches and the wider amplifier were merged, LVS of the core failed.
+The net `as` (the sources of XA7 and XA8, switched by XPS) leaves the shared source strip on
+met2 and came back down to met1 through a via at a fixed y = 14.0 um, placed above the a5 gate
+bar of the 0.84 um devices. With XA7 and XA8 at 1.68 um their top gate contacts and the a5 bar
+moved up to y = 13.94 um, so the via landed on the bar and shorted `as` to `a5`. XA7 then had
+drain, gate and source on one net, and netgen also listed N's a1 as unmatched, because a1 has
+the same terminals as P's a5.
+
+The via now sits 0.6 um above XA7's top gate contact, clear of the bar at any width. The
+rest of the power-down wiring and N's pb and pbs wiring were right as drawn, and the core
+matches with no other change.
