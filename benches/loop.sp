@@ -36,14 +36,14 @@ Xn vdda 0 xnode out xfer xfer_b cal_n cal_n_b dn dn_b en en_b rdcm_n
 * The mirrors are simulated from their schematics, since the loops are broken at nodes inside
 * them. Each node of the loops gets the wiring capacitance that the extracted core gives it
 * (signoff extract signoff/core.toml voudac_core), all of it to ground.
-Cwpmd xp.md 0 17.7f
-Cwpvg xp.vg 0 20.2f
+Cwpmd xp.md 0 17.8f
+Cwpvg xp.vg 0 22.8f
 Cwpmg xp.mg 0 28.5f
 Cwnmd xn.md 0 13f
-Cwnvg xn.vg 0 25.8f
+Cwnvg xn.vg 0 26.4f
 Cwnmg xn.mg 0 45.9f
 Cwxnode xnode 0 18.6f
-Cwiref iref 0 10.6f
+Cwiref iref 0 10.7f
 
 * HELD GATES AND HIGH-IMPEDANCE NODES
 * A memory gate in hold is set through 1 GOhm to the voltage its calibration gave, and IREF
