@@ -450,3 +450,33 @@ the same terminals as P's a5.
 The via now sits 0.6 um above XA7's top gate contact, clear of the bar at any width. The
 rest of the power-down wiring and N's pb and pbs wiring were right as drawn, and the core
 matches with no other change.
+
+## Run time of the pulse and converter benches
+
+CI had to fit 90 CPU-minutes on our machine, and the last run took 174. Three things were
+measured at tt before any was taken in.
+
+- The pulse bench now runs P and N pulses of 64, 16, 4 and 1 clocks in turn after one
+  calibration, the deck that already fed the model's fit, instead of seven lengths of each
+  mirror in two conversions. At reltol 1e-4 with a 4 ns step ceiling (it was 1e-5 with 1 ns)
+  a run takes a third of the time. Against the old tolerances on the same deck the slope
+  mismatch moved by 0.0006, 0.0005 and 0.0007 % and the intercept mismatch by 0.0005, 0.0005
+  and 0.0003 mV at tt, ss_cold and ff_hot, under a tenth of either row's margin. reltol 1e-3
+  moved ss_cold's slope by 0.0125 % and was not taken.
+- The converter benches fed the sequencer a 64 MHz clock through an analog source, a resistor
+  and a bridge, which set two breakpoints a period. The sequencer is the only load of that
+  clock, so it is now an event source (`d_osc`). `conv` at tt then took 0.53 times as long for
+  the same codes, function figure and power, and the pulse widths at the analog block came out
+  exact, where the bridged clock let them scatter by up to 0.006 clocks (90 ps) as d_cosim's
+  edges followed the solver's steps.
+- Looser tolerances in the converter benches (reltol 1e-3, abstol 1e-12) made Icarus report
+  time reversals, so those decks keep theirs.
+
+## A request between two clock edges
+
+The first wake run never converted. The event clock rose first at half a period, 7.8 ns, so
+its rising edges fell at odd multiples of 7.8 ns. The bench's one-clock request, written
+against edges at multiples of 15.625 ns, then lay between two rising edges and was never read.
+The clock now starts high (init_phase 180), so it rises at every multiple of 15.625 ns as the
+analog clock did, and the request on the edge at 2.3125 us is served after the power-on
+calibration.
