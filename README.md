@@ -162,20 +162,20 @@ CORNER is tt, ss, ff, sf or fs.
 
 `make tran CORNER=ss VDD=1.71 TEMP=-40 VIN=0.955` converts one input on transistors: the
 sequencer runs in Icarus through ngspice's `d_cosim` and drives the analog blocks through
-transistor-level sky130_fd_sc_hd buffers (about 5 minutes). VDD and TEMP move the corner's
-own supply (logic supply with it) and temperature.
+transistor-level sky130_fd_sc_hd buffers (about 2 minutes). VDD and TEMP move the corner's
+own supply (logic supply with it) and temperature. EN and START are held high there, as in
+every bench of a locked row.
 
 Other targets run one bench at one corner through `signoff sim` on
 `conditions/voudac.toml` (`make pulse CORNER=ff`, `make iout`, `make comp`, `make loop`,
-`make conv`, `make startup`, `make agree`). `make logic` runs the sequencer's self-checking
+`make conv`, `make startup`, `make agree`, `make pd`). `make logic` runs the sequencer's self-checking
 bench, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/` (about
 3 minutes), `make skew` reruns the pulse bench with each control path 300 ps late, then
 300 ps early, in turn, `make layout` writes `build/layout/voudac_core.gds`, `make pex` runs
 DRC, LVS and extraction of the core, `make crossings` writes `doc/crossings.md`, `make carry`
 writes `doc/carry.md` (code widths about the MSB carry on transistors, about an hour on four
 cores), `make mc` writes `doc/mismatch.md` (rows 2 and 3 over 100 mismatch samples at tt and
-30 at ss_cold and ff_hot, each corner with its own seed, about 45 minutes on four cores with
-`JOBS=4`) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
+30 at ss_cold and ff_hot, each corner with its own seed, about 15 minutes on eight cores) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
 
 `make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
 gave the figures above took 29 min 23 s and 174 CPU-minutes on 8 cores. Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.
