@@ -58,6 +58,10 @@ XCC vg VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; dominant pole at vg, 62 deg or 
 * The OUT cascode gate joins vg from VDDA at each up edge and kicks vg by about 0.12 V, which
 * drives md toward VDDA and costs charge through XMM. This channel is released onto vg as up_b falls.
 XKO vg up_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=3.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 ; sized at tt on the extracted core for B_P near B_N, since the larger XCO gate and the wiring of go kick vg harder
+* The XNODE cascode gate joins vg from VDDA as xfer rises, a clock after the dump gate did, and
+* the kick leaves P's current short through the first clocks of CAL_N, so N's memory gate dips
+* and a slow sample has not recovered by the end of CAL_N. This channel is released as xfer_b falls.
+XKX vg xfer_b vg VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=3.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 ; about half the kick, since the full one of XKO's size moved every intercept by -0.02 mV through its channel on vg in the up phase
 
 * IREF PARKING
 XRI ri IREF rs VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XMM, so IREF parks at its CAL_P voltage
