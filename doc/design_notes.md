@@ -480,3 +480,35 @@ against edges at multiples of 15.625 ns, then lay between two rising edges and w
 The clock now starts high (init_phase 180), so it rises at every multiple of 15.625 ns as the
 analog clock did, and the request on the edge at 2.3125 us is served after the power-on
 calibration.
+
+## Mismatch spread after the power-down switches
+
+`make mc` on the merged core, with the power-down switches beside the fix above (commit
+79b82ab), missed |mean| + 3 sigma at two corners: at ss_cold 0.845 % of slope and 0.092 mV of
+intercept, at ff_hot 0.101 mV of intercept, while tt gave 0.363 % and 0.074 mV. One ss_cold
+sample (20024) alone had 1.14 % of slope, with S_N 1.1 % low at every pulse length.
+
+We saved both mirrors' nodes in that sample and in a typical one (20001). P's amplifier offset
+put md 24 mV above sf in 20024 against 27 mV below in 20001, so XMM had less margin when the
+dump and XNODE cascode gates joined vg at clocks 38 and 39. md then stayed near VDDA longer
+(1.57 V at clock 45 against 1.45 V), P's current was short for longer, and N's memory gate,
+which cal_n joins to XNODE at clock 40, dipped to 0.710 V against 0.733 V. N's bias loop
+brings it back slowly, and at the end of CAL_N XNODE was still rising by about 0.1 mV a clock,
+which at N's gm is about 1 % of its current.
+
+Each attempt edited the extracted netlists of the same 30 samples at each corner (the first 30
+of tt), so every sample kept its draw:
+
+| attempt | tt slope / intercept | ss_cold | ff_hot |
+|---|---|---|---|
+| as merged | 0.349 % / 0.061 mV | 0.845 % / 0.092 mV | 0.323 % / 0.101 mV |
+| 5: XKX on xfer_b, 1.45/3.15 (as XKO) | 0.347 % / 0.086 mV | 0.334 % / 0.085 mV | 0.418 % / 0.098 mV |
+| 6: XKX on xfer_b, 0.7/3.15 | 0.322 % / 0.079 mV | 0.343 % / 0.079 mV | 0.368 % / 0.092 mV |
+
+A channel on vg driven by xfer_b (XKX), released as xfer rises, takes back part of the XNODE
+cascode's kick, and the ss_cold outlier goes (1.14 % to 0.25 %). Its channel also sits on vg
+through every up pulse, which moved P's intercept by about -0.02 mV at full size, so it was
+halved. XKX at 0.7/3.15 is drawn. It also raised the least phase margin to 58.5 deg, since it
+adds to vg's capacitance. The intercept mismatch at ff_hot still has a mean of -0.031 mV and a
+standard deviation of 0.020 mV, which leaves |mean| + 3 sigma above 0.08 mV. Centring it with
+XKO would push ss_cold over instead, because the two corners' means lie 0.025 mV apart.
