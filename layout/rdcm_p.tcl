@@ -176,6 +176,9 @@ place_row 0.3 $row centre [list \
 # At l = 3.15 XKO no longer fits the row, so it sits under the up_b bus that drives its gate.
 device XKO nfet_01v8_lvt 50.2 1.6 l 3.15 w 1.45 guard 1
 
+# XKX sits left of XKO, its top gate contact just under the end of the xfer_b bus.
+device XKX nfet_01v8_lvt 45.17 2.2 l 3.15 w 0.7 guard 1
+
 # OUT cascode in the inner bottom corner
 device XCO pfet_01v8_lvt 57.9 2.0 l 1.4 w 1.68 guard 1
 
@@ -330,6 +333,16 @@ tie $x $y h
 via1 $x $y
 stub $x $y $rail
 via1 $x $rail
+
+# XKX: both strips joined on met1 across its channel, vg on met2 to XKO's drain, ring bridged to XKO's
+set y [field XKX 1]
+wire metal1 0.3 [C XXN2] $bus(xfer_b) [C XKX] $bus(xfer_b)
+rect metal1 [expr {[C XKX] - 1.555}] [gate_y XKX top] [expr {[C XKX] + 1.555}] $bus(xfer_b)
+hjump [L XKX] [R XKX] $y
+via1 [R XKX] $y
+track [R XKX] [L XKO] $y
+stub [L XKO] [field XKO 1] $y
+bridge [ring XKX right] [ring XKO left] 2.0
 
 # LOWER CHANNEL
 proc span {y args} {

@@ -480,3 +480,12 @@ against edges at multiples of 15.625 ns, then lay between two rising edges and w
 The clock now starts high (init_phase 180), so it rises at every multiple of 15.625 ns as the
 analog clock did, and the request on the edge at 2.3125 us is served after the power-on
 calibration.
+
+## XKX under the xfer_b bus
+
+P's XKX (xfer_b kick compensation) was first drawn with its top gate contact on the xfer_b bus
+at 3.1 um. The bus also passes over XKX's left strip, whose met1 then ended 0.125 um below it,
+and both DRC decks flagged met1 spacing. XKX now sits 0.275 um lower, beside XKO, and a met1
+plate joins its top gate contact to the bus end. Its strips are joined on met1 across the
+channel and reach XKO's drain on met2, which adds 1.4 fF to vg in the extracted core (0.7 fF of
+it to xfer_b), because a via1 on the left strip would lie too close to XXN1's gate stub.
