@@ -37,7 +37,7 @@ Xn vdda 0 xnode out xfer xfer_b cal_n cal_n_b dn dn_b en en_b rdcm_n
 * them. Each node of the loops gets the wiring capacitance that the extracted core gives it
 * (signoff extract signoff/core.toml voudac_core), all of it to ground.
 Cwpmd xp.md 0 17.8f
-Cwpvg xp.vg 0 22.8f
+Cwpvg xp.vg 0 24.2f
 Cwpmg xp.mg 0 28.5f
 Cwnmd xn.md 0 13f
 Cwnvg xn.vg 0 26.4f
