@@ -481,7 +481,6 @@ The clock now starts high (init_phase 180), so it rises at every multiple of 15.
 analog clock did, and the request on the edge at 2.3125 us is served after the power-on
 calibration.
 
-<<<<<<< HEAD
 ## Mismatch spread after the power-down switches
 
 `make mc` on the merged core, with the power-down switches beside the fix above (commit
@@ -513,7 +512,7 @@ halved. XKX at 0.7/3.15 is drawn. It also raised the least phase margin to 58.5 
 adds to vg's capacitance. The intercept mismatch at ff_hot still has a mean of -0.031 mV and a
 standard deviation of 0.020 mV, which leaves |mean| + 3 sigma above 0.08 mV. Centring it with
 XKO would push ss_cold over instead, because the two corners' means lie 0.025 mV apart.
-=======
+
 ## XKX under the xfer_b bus
 
 P's XKX (xfer_b kick compensation) was first drawn with its top gate contact on the xfer_b bus
@@ -522,4 +521,3 @@ and both DRC decks flagged met1 spacing. XKX now sits 0.275 um lower, beside XKO
 plate joins its top gate contact to the bus end. Its strips are joined on met1 across the
 channel and reach XKO's drain on met2, which adds 1.4 fF to vg in the extracted core (0.7 fF of
 it to xfer_b), because a via1 on the left strip would lie too close to XXN1's gate stub.
->>>>>>> xkx
