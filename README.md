@@ -4,7 +4,7 @@ Voudac is an 8-bit successive-approximation ADC hard block for SKY130, built aro
 single 8 pF MIM capacitor. It converts inputs about VCM = 0.85 V (0.69 to 1.01 V in the
 specification; the untrimmed full scale is 0.30 V at typical) at 80 kS/s for about 6.9 uW of
 analog power. EN powers it down to a few nanoamperes without a clock, and START asks for one
-conversion at a time, so a read at 1 kS/s from power-down averages under 0.1 uW. The datasheet is [doc/datasheet.md](doc/datasheet.md). The capacitor holds the sampled input and is also the DAC: a
+conversion at a time, so a read at 1 kS/s from power-down averages about 0.11 uW. The datasheet is [doc/datasheet.md](doc/datasheet.md). The capacitor holds the sampled input and is also the DAC: a
 P and an N regulated dynamic current mirror charge or discharge it with 0.64 uA through
 pulses of 64 down to 1 clock of 64 MHz, about 1.2 mV (1 LSB) per clock.
 
@@ -43,68 +43,87 @@ hides met3, the MIM layer and met4.
 
 ## Results
 
-Every figure of the table and of the paragraphs up to the crossings comes from one run of
-`.ci/run` on a clean clone with an empty HOME
+Every figure of the table and of the paragraphs up to the model comes from one run of
+`.ci/run` on a clean clone of commit 3829230 with an empty HOME
 (`signoff run signoff/voudac.toml` and `signoff run signoff/core.toml`), at the three corners
 of the specification: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, passives high) and ff_hot
 (1.89 V, 85 C, passives low). The view column says what was simulated: *extracted* is the
 drawn core's extracted netlist with the comparator, latch, VCM capacitor and kit buffers from
 their schematics; *schematic* is the blocks' own netlists; *model* is the real-number model
-in Icarus, fitted at the same corner from block runs on the extracted core. The mismatch rows are the worst of
-20 fixed-seed samples at tt. The run was made at commit e1d87d0; `signoff run` gave SIGNOFF PASS
-for both configurations, and each of the four planted faults (swapped comparator inputs, cal_n
-routed beside N's hold node, N's hold dummy on cal_n, N's hold released with its steering)
-failed its row.
+in Icarus, fitted at the same corner from block runs on the extracted core. The mismatch rows
+are the worst of 20 fixed-seed samples at tt. `signoff run` gave SIGNOFF PASS for both
+configurations, and each of the five planted faults (swapped comparator inputs, cal_n routed
+beside N's hold node, N's hold dummy on cal_n, N's hold released with its steering, the IREF
+release switch on en) failed its row. Rows without a number are the project's own, for the
+modes beyond the specification.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|
-| 1 | P mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.035 % | 0.040 % | 0.034 % | extracted | `iout` |
-| 1 | N mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.029 % | 0.026 % | 0.041 % | extracted | `iout` |
-| 2 | P/N slope mismatch | 0.5 % | 0.159 % | 0.097 % | 0.186 % | extracted | `pulse` |
-| 2 | the same, 20 mismatch samples | 0.5 % | 0.387 % | | | extracted | `pulse` |
-| 3 | P/N intercept mismatch | 0.08 mV | 0.007 mV | 0.011 mV | 0.018 mV | extracted | `pulse` |
-| 3 | the same, 20 mismatch samples | 0.08 mV | 0.059 mV | | | extracted | `pulse` |
+| 1 | P mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.032 % | 0.035 % | 0.032 % | extracted | `iout` |
+| 1 | N mirror current over OUT 0.69 to 1.01 V | 1.0 % | 0.024 % | 0.023 % | 0.032 % | extracted | `iout` |
+| 2 | P/N slope mismatch | 0.5 % | 0.158 % | 0.070 % | 0.176 % | extracted | `pulse` |
+| 2 | the same, 20 mismatch samples | 0.5 % | 0.241 % | | | extracted | `pulse` |
+| 3 | P/N intercept mismatch | 0.08 mV | 0.012 mV | 0.003 mV | 0.026 mV | extracted | `pulse` |
+| 3 | the same, 20 mismatch samples | 0.08 mV | 0.050 mV | | | extracted | `pulse` |
 | 4 | comparator decision time, +-0.6 mV | 60 ns | 9.8 ns | 12.5 ns | 8.2 ns | schematic | `comp` |
 | 4 | comparator wrong decisions | 0 | 0 | 0 | 0 | schematic | `comp` |
 | 5 | middle code against the line through the outer two | 1.5 LSB | 0.19 LSB | 0.10 LSB | 0.49 LSB | extracted | `conv` |
-| 6 | analog power at 80 kS/s | 12 uW | 5.52 uW | | | extracted | `conv` |
-| 7 | DNL of the model | 0.9 LSB | 0.16 LSB | 0.34 LSB | 0.15 LSB | model | `model` |
-| 7 | SNDR of the model (stretch) | 48 dB | 49.3 dB | 49.5 dB | 49.2 dB | model | `model` |
+| 6 | analog power at 80 kS/s | 12 uW | 6.91 uW | | | extracted | `conv` |
+| 7 | DNL of the model | 0.9 LSB | 0.13 LSB | 0.10 LSB | 0.22 LSB | model | `model` |
+| 7 | SNDR of the model (stretch) | 48 dB | 49.3 dB | 49.4 dB | 49.2 dB | model | `model` |
 | | whole converter, function errors | 0 | 0 | 0 | 0 | extracted | `conv` |
-| | least phase margin of every loop | 45 deg | 68.3 deg | 71.0 deg | 68.2 deg | schematic with extracted wiring | `loop` |
-| | slope mismatch of the first conversion after start-up | 0.5 % | 0.236 % | 0.048 % | 0.296 % | extracted | `startup` |
+| | least phase margin of every loop | 45 deg | 60.1 deg | 64.0 deg | 59.1 deg | schematic with extracted wiring | `loop` |
+| | slope mismatch of the first conversion after start-up | 0.5 % | 0.374 % | 0.346 % | 0.344 % | extracted | `startup` |
 | | model against transistors on row 5's inputs | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model and extracted | `agree` |
 | | failed checks of the logic bench | 0 | 0 | | | RTL and model | `logic` |
 | | unknown output bits after reset | 0 | 0 | | | RTL | `logic` |
 | | routing DRC and antenna violations of the sequencer | 0 | 0 | | | routed | `flow` |
-| | worst slack, slow corner (ss, -40 C, 1.60 V), 5 % derate | 0 ns | 0.98 ns | | | routed | `flow` |
-| | worst slack, fast corner (ff, -40 C, 1.95 V), 5 % derate | 0 ns | 0.30 ns | | | routed | `flow` |
+| | worst slack, slow corner (ss, -40 C, 1.60 V), 5 % derate | 0 ns | 0.27 ns | | | routed | `flow` |
+| | worst slack, fast corner (ff, -40 C, 1.95 V), 5 % derate | 0 ns | 0.17 ns | | | routed | `flow` |
+| | VDDA current with en low | 100 nA | 4.2 nA | 3.1 nA | 16.1 nA | extracted | `pd` |
+| | en falling at the pin to en at both mirrors | 100 ns | 0.44 ns | 0.65 ns | 0.37 ns | extracted | `pd` |
+| | slope mismatch of the first conversion after en rises | 0.5 % | 0.378 % | 0.356 % | 0.344 % | extracted | `wake` |
+| | function errors of that conversion | 0 | 0 | 0 | 0 | extracted | `wake` |
+| | clocks from en rising to its valid | 2,000 | 963 | 963 | 963 | extracted | `wake` |
 
 The drawn core (`signoff run signoff/core.toml`, SIGNOFF PASS) has no DRC error in KLayout's
-or Magic's rules, matches its schematic in LVS (93 devices, 19 ports) and takes 6,393 um2
-(128 by 50 um), within the 6,500 um2 target. On the core alone, row 1 gives at most 0.040 % (P)
-and 0.041 % (N) over the three corners.
+or Magic's rules, matches its schematic in LVS (102 devices, 21 ports) and takes 6,393 um2
+(128 by 50 um), within the 7,000 um2 allowed with the power-down switches. On the core alone,
+row 1 gives at most 0.035 % (P) and 0.032 % (N) over the three corners.
 
 Codes of the three inputs of row 5 (0.745, 0.852 and 0.955 V) are 43, 133 and 220 at tt, 31,
 133 and 231 at ss_cold, and 54, 133 and 210 at ff_hot: the gain follows the MIM capacitance
 of each corner, and offset and gain are untrimmed. The pulse fit gives S_P = 1.185 and
-S_N = 1.187 mV a clock at tt, and common intercepts of 0.012, 0.028 and 0.002 mV. The digital
-supply draws 0.19 uW beside the analog power at tt. The comparator's trip point is -5.0,
--4.1 and -6.0 mV, and its noise, from `.noise` and therefore an estimate, 102, 76 and
+S_N = 1.187 mV a clock at tt, and common intercepts of -0.003, -0.002 and -0.006 mV. The
+digital supply draws 0.20 uW beside the analog power at tt. The comparator's trip point is
+-5.0, -4.1 and -6.0 mV, and its noise, from `.noise` and therefore an estimate, 102, 76 and
 129 uV rms at its input.
+
+With en low the analog part draws 4.2 nA from VDDA at tt and 16 nA at ff_hot. A wake from
+power-down, with a request made in the power-on calibration, reaches valid 963 clocks after
+en rises and draws 96.5 pJ from VDDA and 3.6 pJ from VDDD at tt. With en taken low after each
+valid, a conversion on demand at 1 kS/s then averages 0.11 uW and at 10 kS/s 1.0 uW at tt
+(the datasheet gives each corner).
+
+Rows 2 and 3 under mismatch, over 100 samples at tt and 30 at ss_cold and ff_hot with seeds
+other than CI's (`make mc` on the final core, `doc/mismatch.md`), give |mean| + 3 sigma of
+0.349, 0.433 and 0.359 % for the slope and 0.069, 0.086 and 0.084 mV for the intercept at tt,
+ss_cold and ff_hot. The slope holds at every corner and the intercept at tt only; one tt
+sample of the 100 reaches 0.083 mV. This is listed in `signoff/pending`. The mend that brought
+the slope there (P's amplifier twice as wide, both amplifier tails at four times their bias
+branch, P's cascodes at four times their area, and a kick compensation at the xfer edge)
+costs 1.4 uW of analog power, and the start-up slope mismatch rose from 0.30 to 0.37 % at worst
+(`doc/design_notes.md`).
 
 The phase margins come from the mirrors' schematics, because the loops are broken at nodes
 inside them, with the extracted wiring capacitance of md, vg, mg, XNODE and IREF added to the
-bench from the last extraction. The diode path in CAL_P keeps 68 mV of saturation margin at
+bench from the last extraction. The diode path in CAL_P keeps 70 mV of saturation margin at
 ff_hot.
 
-Every step of `conv`'s conversions lies within 0.087, 0.102 and 0.073 mV of the pulse
+Every step of `conv`'s conversions lies within 0.068, 0.068 and 0.059 mV of the pulse
 bench's S*T + B at tt, ss_cold and ff_hot, against 0.05 mV asked (pending;
 `python -m voudac.steps` on that run's pulse and conv logs), because the 1-clock steps lie off
-the fitted line. Against the
-pulse bench's own step of the same length, every step lies within 0.053 mV at tt and
-0.047 mV at ff_hot, the first included; at ss_cold the first 64-clock N step is 0.12 mV
-larger (see `doc/design_notes.md`).
+the fitted line.
 
 The model (`model/voudac_model.sv`) takes each P and N pulse as S*T + B from a fit deck of
 four pulse lengths after one calibration, the sampling gate's step from the sampling bench,
@@ -178,7 +197,8 @@ cores), `make mc` writes `doc/mismatch.md` (rows 2 and 3 over 100 mismatch sampl
 30 at ss_cold and ff_hot, each corner with its own seed, about 15 minutes on eight cores) and `make plots` redraws the datasheet's plots. Results go to `build/run/`.
 
 `make test` is what CI runs (`.ci/run`, which first installs the tools it can). The run that
-gave the figures above took 29 min 23 s and 174 CPU-minutes on 8 cores. Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.
+gave the figures above took 18 min 5 s and 88 CPU-minutes on 8 cores (user 5,209 s and system 70 s
+around `.ci/run`). Both configurations end in SIGNOFF PASS; CI then prints `signoff/pending`.
 
 ## Tools
 
@@ -196,9 +216,10 @@ gave the figures above took 29 min 23 s and 174 CPU-minutes on 8 cores. Both con
 specification and the mismatch samples, and holds each figure to its row;
 `signoff run signoff/core.toml` signs off the drawn core. The last line of each gives the
 verdict. Only SIGNOFF PASS is signed off. A failing item listed in `signoff/pending` would
-leave `voudac.toml` at SIGNOFF OPEN; the list now holds only the project's own comparison of
-in-situ steps with the pulse fit, which no row of the specification names and which stays
-unmet after three recorded attempts.
+leave `voudac.toml` at SIGNOFF OPEN. The list now holds no row of the specification. It holds
+three unmet figures of the project's own, each after its recorded attempts: the comparison of
+in-situ steps with the pulse fit, rows 2 and 3 at |mean| + 3 sigma over the long mismatch run,
+and the active power, which the mismatch mend raised from 5.5 to 6.9 uW.
 
 ## Layout of the project
 

@@ -9,7 +9,7 @@ CAP through pulses of 64 down to 1 clock of 64 MHz. A StrongARM comparator decid
 VCM once a cycle, and a sequencer in sky130_fd_sc_hd cells runs the search and presents the code.
 The analog part draws about 5.5 uW from VDDA at typical.
 
-The figures below come from `signoff run signoff/voudac.toml` at commit e1d87d0, on the clean clone named in the README. Each row's view
+The figures below come from `signoff run signoff/voudac.toml` at commit 3829230, on the clean clone named in the README. Each row's view
 says what was simulated: *extracted* is the drawn core's extracted netlist (capacitance) with the
 comparator, latch, VCM capacitor and kit buffers from their schematics, *schematic* is the
 blocks' own netlists, *model* is the real-number model in Icarus with parameters fitted from
@@ -77,36 +77,126 @@ it.
 
 ![one conversion](timing.png)
 
+## Power-down and conversion on demand
+
+With EN low every static current from VDDA stops. The IREF pin is released, every cascode of
+both mirrors is turned off, and switches open the bias branches and the source of P's memory
+transistor. EN reaches the mirrors without a clock edge, so power-down also takes hold with the
+clock stopped. The memory gates float and drift while EN is low, and the power-on calibration
+after EN rises copies IREF afresh. The wake bench starts each memory gate at its off rail.
+
+For a conversion on demand, EN is taken high, then a request is made on START, and EN is taken
+low again once VALID has risen. A request read inside the power-on calibration is served by the
+conversion after it, 641 to 960 clocks later as in the table above.
+
+Power-down current and timing come from `pd` on the extracted core. The currents are means over
+1 us after settling, the delay runs from EN falling at the pin to en at both mirrors with no
+clock edge, and the time to power-down runs from EN falling until the VDDA current stays below
+100 nA.
+
+| corner | VDDA current (nA) | VDDD current (nA) | en to both mirrors (ns) | en falling to below 100 nA (ns) |
+|---|---|---|---|---|
+| tt | 4.23 | 0.0911 | 0.437 | 150 |
+| ss_cold | 3.06 | 0.055 | 0.652 | 114 |
+| ff_hot | 16.1 | 2.04 | 0.365 | 198 |
+
+The first conversion after EN rises comes from `wake` on the extracted core. The supplies are
+up and EN is low from the start, EN rises at 2.005 us and a one-clock request is read at
+2.3125 us, inside the power-on calibration. The energy is drawn from EN rising until VALID rises.
+
+| corner | slope mismatch (%) | function errors | clocks from en to valid | energy, VDDA (pJ) | energy, VDDD (pJ) |
+|---|---|---|---|---|---|
+| tt | 0.378 | 0 | 963 | 96.5 | 3.58 |
+| ss_cold | 0.356 | 0 | 963 | 92.6 | 3.14 |
+| ff_hot | 0.344 | 0 | 963 | 102.1 | 3.90 |
+
+The mean power at a low conversion rate is one wake's energy a conversion plus the power-down
+current times its supply for the rest of each period. This assumes that EN is taken low after
+each VALID and high again one wake ahead of the next result.
+
+| corner | rate (kS/s) | VDDA (nW) | VDDD (nW) | total (nW) |
+|---|---|---|---|---|
+| tt | 1 | 104 | 3.74 | 108 |
+| tt | 10 | 972 | 35.9 | 1.01e+03 |
+| ss_cold | 1 | 97.7 | 3.23 | 101 |
+| ss_cold | 10 | 930 | 31.5 | 962 |
+| ff_hot | 1 | 132 | 7.7 | 140 |
+| ff_hot | 10 | 1.05e+03 | 42.3 | 1.09e+03 |
+
+The plot shows the wake bench at tt. The shaded span is the power-on calibration, and the VDDA
+current is averaged over each clock, so the switching spikes keep their charge.
+
+![wake from power-down](wake.png)
+
 ## Results
 
 Every row of the specification at each corner. The mismatch rows give the worst of 20
-fixed-seed samples at tt; power and the logic rows are held at tt only. The bench folder is
-`build/signoff/voudac/spec/BENCH/CORNER` of that run.
+fixed-seed samples at tt; power and the logic rows are held at tt only. The last five rows are
+the project's own, for power-down and wake, with their bounds in `signoff/voudac.toml`. The bench
+folder is `build/signoff/voudac/spec/BENCH/CORNER` of that run.
 
 | row | limit | tt | ss_cold | ff_hot | unit | view | bench |
 |---|---|---|---|---|---|---|---|
-| P mirror current over OUT 0.69 to 1.01 V | <= 1 | 0.0353 | 0.0398 | 0.0339 | % | extracted | `iout` |
-| N mirror current over OUT 0.69 to 1.01 V | <= 1 | 0.029 | 0.0262 | 0.0409 | % | extracted | `iout` |
-| P/N slope mismatch | <= 0.5 | 0.159 | 0.0975 | 0.186 | % | extracted | `pulse` |
-| P/N slope mismatch, worst of 20 mismatch samples at tt | <= 0.5 | 0.387 (tt sample 6) |  |  | % | extracted | `pulse` |
-| P/N intercept mismatch | <= 0.08 | 0.00736 | 0.0113 | 0.0176 | mV | extracted | `pulse` |
-| P/N intercept mismatch, worst of 20 mismatch samples at tt | <= 0.08 | 0.0586 (tt sample 1) |  |  | mV | extracted | `pulse` |
+| P mirror current over OUT 0.69 to 1.01 V | <= 1 | 0.0318 | 0.0352 | 0.0324 | % | extracted | `iout` |
+| N mirror current over OUT 0.69 to 1.01 V | <= 1 | 0.0235 | 0.0231 | 0.0316 | % | extracted | `iout` |
+| P/N slope mismatch | <= 0.5 | 0.158 | 0.0697 | 0.176 | % | extracted | `pulse` |
+| P/N slope mismatch, worst of 20 mismatch samples at tt | <= 0.5 | 0.241 (tt sample 12) |  |  | % | extracted | `pulse` |
+| P/N intercept mismatch | <= 0.08 | 0.0117 | 0.00256 | 0.0265 | mV | extracted | `pulse` |
+| P/N intercept mismatch, worst of 20 mismatch samples at tt | <= 0.08 | 0.0503 (tt sample 20) |  |  | mV | extracted | `pulse` |
 | comparator decision time, +-0.6 mV | <= 60 | 9.79 | 12.5 | 8.21 | ns | schematic | `comp` |
 | comparator wrong decisions | <= 0 | 0 | 0 | 0 | decisions | schematic | `comp` |
 | middle code against the line through the outer two | <= 1.5 | 0.186 | 0.0952 | 0.486 | LSB | extracted | `conv` |
-| analog power at 80 kS/s | <= 12 | 5.52 |  |  | uW | extracted | `conv` |
-| largest DNL | <= 0.9 | 0.163 | 0.338 | 0.149 | LSB | model | `model` |
-| SNDR, full-scale sine (stretch) | >= 48 | 49.3 | 49.5 | 49.2 | dB | model | `model` |
+| analog power at 80 kS/s | <= 12 | 6.91 |  |  | uW | extracted | `conv` |
+| largest DNL | <= 0.9 | 0.134 | 0.104 | 0.222 | LSB | model | `model` |
+| SNDR, full-scale sine (stretch) | >= 48 | 49.3 | 49.4 | 49.2 | dB | model | `model` |
 | function errors at tt | <= 0 | 0 |  |  | errors | extracted | `conv` |
 | function errors | <= 0 | 0 | 0 | 0 | errors | extracted | `conv` |
-| least phase margin of every loop | >= 45 | 68.3 | 71 | 68.2 | deg | schematic, extracted wiring | `loop` |
-| slope mismatch of the first conversion after start-up | <= 0.5 | 0.236 | 0.0485 | 0.296 | % | extracted | `startup` |
+| least phase margin of every loop | >= 45 | 60.1 | 64 | 59.1 | deg | schematic, extracted wiring | `loop` |
+| slope mismatch of the first conversion after start-up | <= 0.5 | 0.374 | 0.346 | 0.344 | % | extracted | `startup` |
 | model against transistors on the inputs of row 5 | <= 1 | 0 | 1 | 1 | LSB | model and extracted | `agree` |
 | failed checks of the logic bench | <= 0 | 0 |  |  |  | RTL and model | `logic` |
 | unknown output bits after reset | <= 0 | 0 |  |  |  | RTL | `logic` |
 | routing DRC and antenna violations | <= 0 | 0 |  |  |  | routed sequencer | `flow` |
-| worst slack, slow corner, 5 % derate | >= 0 | 0.983 |  |  | ns | routed sequencer | `flow` |
-| worst slack, fast corner, 5 % derate | >= 0 | 0.303 |  |  | ns | routed sequencer | `flow` |
+| worst slack, slow corner, 5 % derate | >= 0 | 0.267 |  |  | ns | routed sequencer | `flow` |
+| worst slack, fast corner, 5 % derate | >= 0 | 0.167 |  |  | ns | routed sequencer | `flow` |
+| VDDA current with en low | <= 100 | 4.23 | 3.06 | 16.1 | nA | extracted | `pd` |
+| en at the pin to en at both mirrors | <= 100 | 0.437 | 0.652 | 0.365 | ns | extracted | `pd` |
+| slope mismatch of the first conversion after en rises | <= 0.5 | 0.378 | 0.356 | 0.344 | % | extracted | `wake` |
+| function errors of that conversion | <= 0 | 0 | 0 | 0 | errors | extracted | `wake` |
+| clocks from en rising to the first valid | <= 2000 | 963 | 963 | 963 | clocks | extracted | `wake` |
+
+### Mismatch
+
+The P/N slope and intercept mismatch over fixed-seed mismatch samples of the pulse bench at each
+corner.
+
+From `doc/mismatch.md`, generated by `python -m voudac.mismatch` (`make mc`).
+
+The pulse bench on the extracted core, run by `make mc` at commit bfb53a2.
+Each sample is one mismatch draw of every transistor; the bound is |mean| + 3 sigma of
+the signed figure, held to the row (0.5 %, 0.08 mV) and to the
+target of 1.5 times margin (0.35 %, 0.055 mV).
+
+| corner | samples | seed | folder |
+|---|---|---|---|
+| tt | 100 | 1 | `build/run/mc-tt` |
+| ss_cold | 30 | 2 | `build/run/mc-ss_cold` |
+| ff_hot | 30 | 3 | `build/run/mc-ff_hot` |
+
+| corner | figure | mean | sigma | worst | worst sample | \|mean\| + 3 sigma | limit | bound |
+|---|---|---|---|---|---|---|---|---|
+| tt | P/N slope mismatch, P less N (%) | -0.1491 | 0.0667 | -0.3138 | tt_sample_10066 | 0.3492 | 0.5 | met with margin |
+| tt | P/N slope mismatch, row 2 figure (%) | +0.1510 | 0.0624 | +0.3138 | tt_sample_10066 | 0.3382 | 0.5 |  |
+| tt | P/N intercept mismatch, P less N (mV) | -0.0114 | 0.0193 | -0.0834 | tt_sample_10052 | 0.0692 | 0.08 | met |
+| tt | P/N intercept mismatch, row 3 figure (mV) | +0.0165 | 0.0151 | +0.0834 | tt_sample_10052 | 0.0617 | 0.08 |  |
+| ss_cold | P/N slope mismatch, P less N (%) | -0.0337 | 0.1332 | +0.4414 | ss_cold_sample_20005 | 0.4332 | 0.5 | met |
+| ss_cold | P/N slope mismatch, row 2 figure (%) | +0.1040 | 0.0879 | +0.4414 | ss_cold_sample_20005 | 0.3678 | 0.5 |  |
+| ss_cold | P/N intercept mismatch, P less N (mV) | -0.0073 | 0.0263 | -0.0658 | ss_cold_sample_20001 | 0.0862 | 0.08 | missed |
+| ss_cold | P/N intercept mismatch, row 3 figure (mV) | +0.0230 | 0.0141 | +0.0658 | ss_cold_sample_20001 | 0.0653 | 0.08 |  |
+| ff_hot | P/N slope mismatch, P less N (%) | -0.1800 | 0.0595 | -0.2987 | ff_hot_sample_30013 | 0.3585 | 0.5 | met |
+| ff_hot | P/N slope mismatch, row 2 figure (%) | +0.1800 | 0.0595 | +0.2987 | ff_hot_sample_30013 | 0.3585 | 0.5 |  |
+| ff_hot | P/N intercept mismatch, P less N (mV) | -0.0257 | 0.0195 | -0.0744 | ff_hot_sample_30013 | 0.0841 | 0.08 | missed |
+| ff_hot | P/N intercept mismatch, row 3 figure (mV) | +0.0275 | 0.0168 | +0.0744 | ff_hot_sample_30013 | 0.0780 | 0.08 |  |
 
 ## Transfer function
 
@@ -121,8 +211,8 @@ row 5's inputs come from `conv` on transistors.
 | corner | step (mV) | gain against 1.25 mV | offset (mV) | unclipped input (V) | codes of 0.745, 0.852, 0.955 V |
 |---|---|---|---|---|---|
 | tt | 1.1860 | 1.054 | -5.06 | 0.694 to 0.996 | 43, 133, 220 |
-| ss_cold | 1.0503 | 1.190 | -4.08 | 0.713 to 0.979 | 31, 133, 231 |
-| ff_hot | 1.3445 | 0.930 | -6.33 | 0.673 to 1.014 | 54, 133, 210 |
+| ss_cold | 1.0522 | 1.188 | -4.08 | 0.712 to 0.980 | 31, 133, 231 |
+| ff_hot | 1.3434 | 0.930 | -6.32 | 0.673 to 1.014 | 54, 133, 210 |
 
 ![transfer curve](transfer.png)
 
@@ -130,9 +220,9 @@ The comparator's trip point and noise come from `comp`, and the digital supply's
 
 | corner | trip point (mV) | noise, .noise estimate (uV rms) | digital supply power (uW) |
 |---|---|---|---|
-| tt | -4.97 | 102 | 0.19 |
-| ss_cold | -4.13 | 76 | 0.17 |
-| ff_hot | -6.03 | 129 | 0.23 |
+| tt | -4.97 | 102 | 0.20 |
+| ss_cold | -4.13 | 76 | 0.18 |
+| ff_hot | -6.03 | 129 | 0.24 |
 
 ## Linearity
 
