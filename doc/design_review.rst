@@ -230,7 +230,9 @@ and the run that made each.
      - CI is held to 90 CPU-minutes on the project's own machine. The pulse bench runs four
        pulse lengths at reltol 1e-4 with a 4 ns step ceiling; the converter benches are clocked
        by an event source, which halves their run time; new faults aim at short benches.
-     - The closing note records the wall time and the CPU time of each bench.
+     - ``.ci/run`` on a clean clone of commit 3829230: 18 min 5 s on 8 cores and 88
+       CPU-minutes, with ``pd``, ``wake`` and five faults. The closing note gives each
+       bench's share.
    * - R25
      - Entering the start-up case with P at VDDA and N at VSS through en would narrow the
        locked start-up row, which names the first conversion after the supplies rise and RST_N
