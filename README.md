@@ -129,14 +129,14 @@ The model (`model/voudac_model.sv`) takes each P and N pulse as S*T + B from a f
 four pulse lengths after one calibration, the sampling gate's step from the sampling bench,
 and the comparator's trip point and `.noise` estimate (76 to 129 uV rms) from a trip deck. Hold
 droop reads 0 in the fit deck at tt and ss_cold and -0.21 mV/ms at ff_hot (3 uV over a
-conversion). On the three inputs of row 5 it gives the
-transistors' codes at tt and one code more on some inputs at ss_cold and ff_hot, where those
-inputs lie within 0.12 mV of a model transition. `make carry` (outside CI) found the
+conversion), in the CI run above. On the three inputs of row 5 it gives the transistors'
+codes at tt and differs by one code at ss_cold and ff_hot (the agreement row). `make carry`
+(outside CI) found the
 transitions about the MSB carry on transistors at tt and ss_cold: the model's lie 0.17 to
 0.39 LSB lower, and the widths of codes 127 to 129 are 0.99, 1.04 and 1.07 LSB on transistors
 against 1.05, 0.98 and 1.01 in the model at tt, and 1.14, 0.84 and 1.10 against 1.27, 0.68 and
-1.04 at ss_cold (`doc/carry.md`, run on the tree of commit e36bfb1, whose circuits, layout,
-model and benches equal those of the CI run).
+1.04 at ss_cold (`doc/carry.md`, run on the tree of commit e36bfb1). The mirrors have changed
+since, for the mismatch spread and for power-down, and `make carry` has not been rerun on them.
 
 The sequencer's logic bench checks the nesting of each hold switch, the 320-clock power-on
 calibration with valid low, the pulse lengths and directions, data against the decisions, valid
@@ -156,7 +156,8 @@ supply, temperature and passives, the whole converter at ss, 1.71 V, -40 C with 
 `conv` at sf and fs, 1.71 V, -40 C, and `make tran`'s bench at tt with 0.60 and 1.10 V, on
 the extracted core. Its generated table is `doc/crossings.md`. It was last run on the layout
 before the 4 um supply strip (before commit 072a527) and with the comparator bench's earlier,
-longer runs, and has not been rerun since. In that run every row is met at every
+longer runs, and has not been rerun since, so it predates the present mirrors (the mismatch
+mend, XKX and the power-down switches). In that run every row is met at every
 crossing; the closest are the intercept mismatch at fs and sf, 1.71 V, -40 C (0.066 and
 0.060 mV against 0.08 mV). Inputs of 0.60 and 1.10 V give codes 0 and 255 with no function
 error. At ss, 1.71 V, -40 C the sampling gate's on-resistance peaks at 4.8 kOhm over 0.69 to

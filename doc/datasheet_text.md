@@ -165,14 +165,15 @@ The P and N steps against pulse length, and the fit that gives the model its ste
 
 Three codes cannot show a DNL error, so the widths of codes 127 to 129 were also found on
 transistors by bisection and compared with the model's (`make carry`, outside CI, run on the
-tree of commit e36bfb1, whose circuits, layout, model and benches equal those of the run above).
+tree of commit e36bfb1, before the mirrors changed for the mismatch spread and for power-down; it has
+not been rerun on the present mirrors).
 
 {{carry}}
 
-The model places these transitions 0.17 to 0.39 LSB below the transistors' at both corners, and
-the inputs of row 5 lie within 0.02 to 0.12 mV of a model transition at ss_cold and ff_hot, so
-the agreement row reads 1 code there although the two transfer curves lie less than half an LSB
-apart. The model takes each step as S*T + B, while the 1-clock steps of the extracted core lie up
+In that run the model placed these transitions 0.17 to 0.39 LSB below the transistors' at both
+corners, and the inputs of row 5 lay within 0.02 to 0.12 mV of a model transition at ss_cold and
+ff_hot, so the agreement row read 1 code there although the two transfer curves lay less than
+half an LSB apart. The model takes each step as S*T + B, while the 1-clock steps of the extracted core lie up
 to 0.085 mV off that line (see the pulse fit), and at ss_cold the first 64-clock N step of a
 conversion is 0.12 mV larger than the fit deck's.
 
