@@ -9,7 +9,7 @@ CAP through pulses of 64 down to 1 clock of 64 MHz. A StrongARM comparator decid
 VCM once a cycle, and a sequencer in sky130_fd_sc_hd cells runs the search and presents the code.
 The analog part draws about 5.5 uW from VDDA at typical.
 
-The figures below come from `signoff run signoff/voudac.toml` at commit 39dc319, on the clean clone named in the README. Each row's view
+The figures below come from `signoff run signoff/voudac.toml` at commit 102cb9a, on the clean clone named in the README. Each row's view
 says what was simulated: *extracted* is the drawn core's extracted netlist (capacitance) with the
 comparator, latch, VCM capacitor and kit buffers from their schematics, *schematic* is the
 blocks' own netlists, *model* is the real-number model in Icarus with parameters fitted from
@@ -287,9 +287,9 @@ LSB 1.0503 mV, transistor resolution 0.031 LSB, model parameters from build/carr
 In that run the model placed these transitions 0.17 to 0.39 LSB below the transistors' at both
 corners, and the inputs of row 5 lay within 0.02 to 0.12 mV of a model transition at ss_cold and
 ff_hot, so the agreement row read 1 code there although the two transfer curves lay less than
-half an LSB apart. The model takes each step as S*T + B, while the 1-clock steps of the extracted core lie up
-to 0.085 mV off that line (see the pulse fit), and at ss_cold the first 64-clock N step of a
-conversion is 0.12 mV larger than the fit deck's.
+half an LSB apart. The model takes each step as S*T + B. In the run above every step of `conv`
+lies within 0.068, 0.068 and 0.059 mV of that line at tt, ss_cold and ff_hot
+(`python -m voudac.steps`), mostly because the 1-clock steps lie off it.
 
 ## Comparator
 

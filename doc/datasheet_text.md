@@ -173,9 +173,9 @@ not been rerun on the present mirrors).
 In that run the model placed these transitions 0.17 to 0.39 LSB below the transistors' at both
 corners, and the inputs of row 5 lay within 0.02 to 0.12 mV of a model transition at ss_cold and
 ff_hot, so the agreement row read 1 code there although the two transfer curves lay less than
-half an LSB apart. The model takes each step as S*T + B, while the 1-clock steps of the extracted core lie up
-to 0.085 mV off that line (see the pulse fit), and at ss_cold the first 64-clock N step of a
-conversion is 0.12 mV larger than the fit deck's.
+half an LSB apart. The model takes each step as S*T + B. In the run above every step of `conv`
+lies within 0.068, 0.068 and 0.059 mV of that line at tt, ss_cold and ff_hot
+(`python -m voudac.steps`), mostly because the 1-clock steps lie off it.
 
 ## Comparator
 
