@@ -24,6 +24,7 @@ aseq [clk_d rst_n_d comp_d en_d start_d] [samp_d ref_d cal_p_d xfer_d cal_n_d up
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 
 .control
+set num_threads=1
 save v(xconv.xana.cap) v(xconv.vcm) v(xconv.clkc) v(xconv.comp) v(xconv.valid) v(xconv.data0)
 + v(xconv.data1) v(xconv.data2) v(xconv.data3) v(xconv.data4) v(xconv.data5) v(xconv.data6)
 + v(xconv.data7) v(vdda) v(vddd) i(vdda) i(vddd) v(xconv.samp) v(xconv.ref) v(xconv.cal_p)
